@@ -1,0 +1,41 @@
+Filtamp cold start: first reading after power-down against a warm one
+* ---------------------------------------------------------------------------
+* coldstart.sp    Cold and warm conversions back to back
+* ---------------------------------------------------------------------------
+.include macro.spice
+.param cext=5.0p code0=1 code1=1 code2=0 code3=0 tagain=260u
+
+* both pins drained during a long power-down
+.ic v(dp)=0 v(sensor)=0 v(xanalog.ci)=0
+
+.save v(done) v(ce0) v(ce1) v(ce2) v(ce3) v(ce4) v(ce5) v(ce6) v(ce7) v(ce8)
++ v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
+
+.control
+tran 50n 540u 0 100n
+meas tran t_cold when v(done)=0.5 rise=1
+meas tran t_warm when v(done)=0.5 rise=2
+let t_read_cold = t_cold + 1u
+let t_read_warm = t_warm + 1u
+let ext_cold = 0
+let int_cold = 0
+let ext_warm = 0
+let int_warm = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8
+  meas tran cold_ext_bit find v(ce$bit) at=$&t_read_cold
+  meas tran cold_int_bit find v(ci$bit) at=$&t_read_cold
+  meas tran warm_ext_bit find v(ce$bit) at=$&t_read_warm
+  meas tran warm_int_bit find v(ci$bit) at=$&t_read_warm
+  let ext_cold = ext_cold + weight * (cold_ext_bit gt 0.5)
+  let int_cold = int_cold + weight * (cold_int_bit gt 0.5)
+  let ext_warm = ext_warm + weight * (warm_ext_bit gt 0.5)
+  let int_warm = int_warm + weight * (warm_int_bit gt 0.5)
+  let weight = 2 * weight
+end
+let delta_ext = abs(ext_cold - ext_warm)
+let delta_int = abs(int_cold - int_warm)
+let delta_counts = (delta_ext gt delta_int) * delta_ext + (delta_ext le delta_int) * delta_int
+print ext_cold ext_warm int_cold int_warm delta_counts
+.endc
+.end

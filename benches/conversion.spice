@@ -1,0 +1,41 @@
+* ---------------------------------------------------------------------------
+* conversion.spice    One conversion and its figures
+* ---------------------------------------------------------------------------
+.include macro.spice
+
+.save v(start) v(done) v(busy) v(oor) i(vavdd) i(vvlow)
++ v(ce0) v(ce1) v(ce2) v(ce3) v(ce4) v(ce5) v(ce6) v(ce7) v(ce8)
++ v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
++ v(cc0) v(cc1) v(cc2) v(cc3)
+
+.control
+tran 50n 290u 0 100n
+meas tran t_start when v(start)=0.5 rise=1
+meas tran t_done when v(done)=0.5 rise=1
+let t_read = t_done + 1u
+meas tran q_avdd integ i(vavdd) from=$&t_start to=$&t_done
+meas tran q_vlow integ i(vvlow) from=$&t_start to=$&t_done
+let conversion_us = (t_done - t_start) * 1e6
+let supply_ua = -(q_avdd + q_vlow) / (t_done - t_start) * 1e6
+let count_ext = 0
+let count_int = 0
+let code_out = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8
+  meas tran level_ext find v(ce$bit) at=$&t_read
+  meas tran level_int find v(ci$bit) at=$&t_read
+  let count_ext = count_ext + weight * (level_ext gt 0.5)
+  let count_int = count_int + weight * (level_int gt 0.5)
+  let weight = 2 * weight
+end
+let weight = 1
+foreach bit 0 1 2 3
+  meas tran level_code find v(cc$bit) at=$&t_read
+  let code_out = code_out + weight * (level_code gt 0.5)
+  let weight = 2 * weight
+end
+meas tran level_oor find v(oor) at=$&t_read
+let out_of_range = level_oor gt 0.5
+let reading_pf = (2.0 + 0.5 * code_out) * count_ext / count_int
+print reading_pf count_ext count_int code_out out_of_range conversion_us supply_ua
+.endc

@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* macro.spice    Macro, sequencer, sensor and bench sources
+* ---------------------------------------------------------------------------
+.include ../spice/filtamp_analog.spice
+.include seq_cosim.spice
+
+.param cext=5.0p cpad=0.5p code0=1 code1=1 code2=0 code3=0
+.param period=590n trst=2u tstart=3u tagain=1
+
+* supplies through their source impedance
+Vavdd avdd_src 0 {vdd}
+Ravdd avdd_src avdd 2
+Vvlow vlow_src 0 {vlow}
+Rvlow vlow_src vlow_in 1k
+
+* clock and firmware controls
+Vclk   clk_src   0 pulse(0 {vdd} 1u 1n 1n {period/2-1n} {period})
+Rclk   clk_src   clk 200
+Vrst   rst_src   0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
+Rrst   rst_src   rst_n 1k
+Vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+5u} {vdd} {tstart+5u+2n} 0
++ {tagain} 0 {tagain+2n} {vdd} {tagain+5u} {vdd} {tagain+5u+2n} 0)
+Rstart start_src start 1k
+Vcode0 code0_src 0 {code0*vdd}
+Vcode1 code1_src 0 {code1*vdd}
+Vcode2 code2_src 0 {code2*vdd}
+Vcode3 code3_src 0 {code3*vdd}
+Rcode0 code0_src code0 1k
+Rcode1 code1_src code1 1k
+Rcode2 code2_src code2 1k
+Rcode3 code3_src code3 1k
+Rdbl   dbl_src range_dbl 1k
+Vdbl   dbl_src 0 0
+
+* sensor with its lead, pad on the pin
+Rsensor dp sensor 100
+Csensor sensor 0 {cext}
+Cpad    dp 0 {cpad}
+
+* macro
+Xanalog avdd 0 vlow_in dp clk run chg sel_ext sel_int park_ext park_int pd dbl clr cc0 cc1 cc2 cc3 finish filtamp_analog
+Xseq clk rst_n start code0 code1 code2 code3 range_dbl finish run chg sel_ext sel_int park_ext park_int pd dbl clr
++ cc0 cc1 cc2 cc3 done busy oor ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 ce8 ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 avdd 0 seq_cosim

@@ -1,0 +1,141 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Findings of the plan reviews and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+Filtamp design review
+=========================
+
+1. Scope
+========
+
+The plan was reviewed twice by reading it against the specification. The
+first review worked concrete cases by hand from the kit's models and found
+R1 to R10. The second found C1 to C3. No limit was eased for any finding.
+The table below gives each failing case, its severity, the fix, and the bench
+or test of this project that covers it. A finding whose bench is not built
+yet says so.
+
+2. Findings
+===========
+
+The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Off switches that touch the rail in one count only (array groups
+       parked at vss, an off pin gate facing another voltage) leak 1 nA or
+       more at ff, 125 C, about 170 fF of error at 5 pF, which the 27 C trim
+       can't remove.
+     - serious
+     - Every off device on the rail has a twin with the same bias in the
+       other count. ``ci`` and ``dp`` are parked at V_low through matched
+       switches and idle array groups are parked at V_low.
+     - ``leakage`` bench, rows ``rail_leakage`` and ``one_count_leakage``
+       at every corner, codes 0, 3 and 15, rail at the supply and at 0.75 V.
+   * - R2
+     - After a long power-down ``ci`` sits at 0 V, so the off int gate
+       leaks through a whole cold external count (tens of counts at fast).
+     - serious
+     - The parks of R1 hold both pins at V_low in every count whatever
+       their history.
+     - ``coldstart`` bench at every corner, starting with ``ci`` and ``dp``
+       at 0 V (row ``cold_start``).
+   * - R3
+     - A one-point offset trim with the nominal C_int leaves the 10 % MIM
+       corner as a gain error of up to 265 fF at 5 pF.
+     - serious
+     - The reading uses the trimmed C_int,
+       C_trim = (3.5 pF + C_c) x C(code) / (3.5 pF + e).
+     - ``accuracy`` bench at every corner and both supply ends; unit tests
+       of the reading with a known answer (tests/test_reading.py).
+   * - R4
+     - Rail leakage at 125 C lowers k to about 10 counts/pF at ff, 125 C,
+       1.08 V, below the 16 that the sensitivity limit needs.
+     - serious
+     - Stacked off devices and explicit node loads, rail leakage budget
+       5 nA, k window set at the crossings.
+     - ``leakage`` bench; ``sensitivity`` bench at every corner. The
+       crossing ff, 125 C, 1.08 V has not been run yet.
+   * - R5
+     - A capture on the falling clock edge has about 0.1 ns of hold margin
+       on edge 1 at fast and can invert every decision.
+     - serious
+     - The capture samples on a completion strobe and holds the decision
+       before either chain output falls.
+     - ``arbiter`` bench, row ``capture_margin`` (1 ns or more) at every
+       corner. The extracted core is not drawn yet.
+   * - R6
+     - With no reset on the capture, the first count after power-up or the
+       internal count after the external one can read 0.
+     - minor
+     - Capture cleared while ``chg`` is high, the sample on the launch edge
+       ignored, ``finish`` rising at the first edge lost.
+     - Sequencer testbench (tests/seq) cases for the first count after
+       reset and the internal count after the external one; ``top`` bench.
+   * - R7
+     - Codes 3 and 4 can lie within 2 counts of a tie when C(code) holds
+       C_c, so model and transistors can pick different codes.
+     - serious
+     - The array alone is sized to 2.0 + 0.5 x code pF, so both counts
+       carry the same C_c.
+     - ``cint`` bench (capacitance of codes 0, 3, 4 and 15). The trim row
+       against the model is pending until the model exists.
+   * - R8
+     - Rail droop behind the gate resistance lifts the crossing voltage in
+       the sense chain only.
+     - minor
+     - The reference chain runs behind a copy of the ext gate and of the
+       pin-gate share of C_c.
+     - ``sensitivity`` bench at slow.
+   * - R9
+     - With C_c inside C(code) the trim picked code 4 and a 5 pF conversion
+       took 212.6 us.
+     - minor
+     - Resolved by R7; the top bench runs the 3.5 pF code.
+     - ``top`` bench at every corner (row ``conversion_time``).
+   * - R10
+     - A model with a per-edge charge alone misses by tens of counts at
+       125 C.
+     - minor
+     - The model integrates charge, leakage and V_low droop over the whole
+       period.
+     - Not built yet. The model rows are pending.
+   * - C1
+     - A 0.5 pF pad on ``dp`` adds to the external count and, through the
+       trim, to the internal one. At 5 pF, 1.32 V and -40 C with k = 31 a
+       conversion takes about 227 us, over the 220 us limit, while no bench
+       loaded ``dp`` with a pad.
+     - serious
+     - The datasheet allows at most 0.5 pF of pad and wiring on ``dp``,
+       every macro bench loads ``dp`` with 0.5 pF, and the C_sw window is
+       set so that k stays under 29.8 counts/pF at the highest point.
+     - ``top`` bench at every corner with the pad; the crossing -40 C,
+       1.32 V has not been run yet.
+   * - C2
+     - The macro rows run on the schematic with estimated wiring, so a
+       drawn core with more switched capacitance (C_sw of 23 fF instead of
+       20 fF gives 3.96 counts per 250 fF at 1.08 V) would pass unseen.
+     - serious
+     - Once the core is drawn, CI extracts it before the macro benches run
+       and ``filtamp_core`` takes the extracted netlist in every macro
+       bench; a missing netlist fails the run.
+     - Not built yet. The drawn core is pending.
+   * - C3
+     - With ``start`` undefined, firmware that holds ``start`` until
+       ``done`` starts a second conversion that clears the counts, and a
+       one-cycle pulse can fall between two clock edges.
+     - serious
+     - ``start`` is a level held until ``busy``, synchronised, with one
+       conversion per rising edge. ``done`` and both counts are held
+       through power-down until the next accepted start.
+     - Sequencer testbench (tests/seq): a start held past ``done`` gives
+       one conversion, and a short pulse is caught or refused as specified.

@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------
+# seq.mk    Sequencer co-simulation image and testbench
+# ---------------------------------------------------------------------------
+# Run from the project root: make -f mk/seq.mk seq-test
+
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+SEQ_BUILD  := build/seq
+SEQ_RTL    := rtl/filtamp_seq.sv
+SEQ_TB     := tests/seq/filtamp_seq_tb.sv
+
+.PHONY: seq-vvp seq-test
+
+# ---------------------------------------------------------------------------
+# Image loaded by d_cosim in the seq_cosim harness
+# ---------------------------------------------------------------------------
+seq-vvp: $(SEQ_BUILD)/filtamp_seq.vvp
+
+$(SEQ_BUILD)/filtamp_seq.vvp: $(SEQ_RTL)
+	@mkdir -p $(SEQ_BUILD)
+	$(IVERILOG) -g2012 -Wall -s filtamp_seq -o $@ $(SEQ_RTL)
+
+# ---------------------------------------------------------------------------
+# Self-checking testbench
+# ---------------------------------------------------------------------------
+$(SEQ_BUILD)/filtamp_seq_tb.vvp: $(SEQ_RTL) $(SEQ_TB)
+	@mkdir -p $(SEQ_BUILD)
+	$(IVERILOG) -g2012 -Wall -s filtamp_seq_tb -o $@ $(SEQ_RTL) $(SEQ_TB)
+
+seq-test: $(SEQ_BUILD)/filtamp_seq_tb.vvp
+	$(VVP) -n $<

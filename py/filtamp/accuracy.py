@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# accuracy.py    Trim at 27 C and 1.2 V, then read three capacitors
+# ---------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+from . import conversion, design, reading, trim
+
+POINTS_PF = (2.0, 3.5, 5.0)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def main():
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+    common = design.COMMON_PF + design.PAD_PF
+
+    def at_trim(code):
+        text = conversion.deck(header, netlist, reading.REFERENCE_PF, code, design.TRIM_TEMP, design.TRIM_VDD,
+                               design.PAD_PF, "Filtamp trim conversion")
+        result = conversion.run(folder / f"trim_code{code}", text)
+        print(f"trim code {code}: N_ext {result.count_ext}, N_int {result.count_int}", flush=True)
+        return result.count_ext, result.count_int
+
+    code, offset, _ = trim.search(at_trim)
+    print(f"trim_code = {code}")
+    print(f"trim_offset_ff = {offset * 1000:.1f}")
+
+    for cext in POINTS_PF:
+        text = conversion.deck(header, netlist, cext, code, temp, vdd, design.PAD_PF, "Filtamp accuracy conversion")
+        result = conversion.run(folder / f"read_{cext:.1f}p", text)
+        value = reading.reading_pf(result.count_ext, result.count_int, code, offset, common)
+        error = (value - cext) * 1000
+        print(f"read {cext:.1f} pF: N_ext {result.count_ext}, N_int {result.count_int}, reading {value:.4f} pF")
+        print(f"error_ff = {error:.1f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# conversion.py    One whole-macro conversion in ngspice
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import reading
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "conversion.spice"
+SEQUENCER = "$ROOT/build/seq/filtamp_seq.vvp"
+FIGURES = ("count_ext", "count_int", "code_out", "conversion_us", "supply_ua")
+_LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
+_FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b|.*timestep too small|.*simulation\(s\) aborted|.*failed!?\s*$)")
+
+
+@dataclass
+class Conversion:
+    count_ext: int
+    count_int: int
+    code: int
+    conversion_us: float
+    supply_ua: float
+
+
+def parse_capacitance(text):
+    """A capacitance such as 3.5p, 3.5pF or 3.5e-12, in pF."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(p|pf|f|ff)?\s*", str(text), re.I)
+    if not match:
+        raise ValueError(f"{text!r} is not a capacitance (write it as 3.5p)")
+    value, unit = float(match[1]), (match[2] or "").lower()
+    if unit in ("f", "ff"):
+        value *= 1e-3
+    elif not unit:
+        value *= 1e12
+    return value
+
+
+def parse_log(text):
+    """The figures of a conversion run, from its ngspice log."""
+    if bad := _FAILURE.search(text):
+        raise RuntimeError(f"ngspice failed: {bad[0].strip()[:160]}")
+    found = {}
+    for line in text.splitlines():
+        match = _LINE.match(line)
+        if match and match[1].lower() in FIGURES:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise RuntimeError(f"unreadable figure line: {line.strip()!r}") from None
+    if missing := [name for name in FIGURES if name not in found]:
+        raise RuntimeError(f"the run printed no {', '.join(missing)}")
+    counts = []
+    for name in ("count_ext", "count_int", "code_out"):
+        value = found[name]
+        if value != int(value) or value < 0:
+            raise RuntimeError(f"{name} = {value} is not a count")
+        counts.append(int(value))
+    return Conversion(*counts, found["conversion_us"], found["supply_ua"])
+
+
+def inline(path, seen=()):
+    """The bench body with its own .include files read in, and the sequencer image taken from the run folder."""
+    path = Path(path)
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if match:
+            lines += inline(path.parent / match[1], (*seen, path))
+        else:
+            lines.append(line.replace(SEQUENCER, "./filtamp_seq.vvp"))
+    return [line for line in lines if line.strip().lower() != ".end"]
+
+
+def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, title="Filtamp conversion"):
+    """A conversion deck: models, cells, the analog top, the sequencer and the bench."""
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    reading.code_pf(code)
+    if not 0 < cext_pf < 20:
+        raise ValueError(f"{cext_pf} pF is outside what the bench drives")
+    lines = [title, f".include {header}", f".include {netlist}", *inline(BENCH)]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines.append(f".param cext={cext_pf}p " + " ".join(f"code{bit}={value}" for bit, value in enumerate(bits)))
+    if cpad_pf is not None:
+        lines.append(f".param cpad={cpad_pf}p")
+    return "\n".join(lines + [".end", ""])
+
+
+def run(folder, text, name="conversion", minutes=20):
+    """Run one deck in its own folder with the sequencer image linked beside it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = ROOT / "build" / "seq" / "filtamp_seq.vvp"
+    if not image.is_file():
+        raise RuntimeError(f"{image} is missing; run make seq-vvp first")
+    link = folder / "filtamp_seq.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise RuntimeError(f"ngspice exited {done.returncode}; see {folder / (name + '.log')}")
+    return parse_log(log)

@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# trim.py    Production trim search over the C_int codes
+# ---------------------------------------------------------------------------
+from . import reading
+
+
+def search(convert, first=3, reference_pf=reading.REFERENCE_PF):
+    """Find the code that minimises |N_ext - N_int| with the standard applied.
+
+    convert(code) runs one conversion and returns (N_ext, N_int). The search
+    walks from the first code towards the balance, one code a conversion,
+    until the difference changes sign or the code range ends. Returns the
+    code, its residual offset in pF and every (code, N_ext, N_int) tried.
+    """
+    tried = {}
+
+    def difference(code):
+        if code not in tried:
+            n_ext, n_int = convert(code)
+            reading.residual_offset_pf(code, n_ext, n_int, reference_pf)
+            tried[code] = (n_ext, n_int)
+        n_ext, n_int = tried[code]
+        return n_ext - n_int
+
+    code = first
+    reading.code_pf(code)
+    step = 1 if difference(code) > 0 else -1
+    while difference(code) != 0 and code + step in reading.CODES:
+        if (difference(code + step) > 0) != (step > 0):
+            break
+        code += step
+    neighbours = [one for one in (code, code + step) if one in tried]
+    best = min(neighbours, key=lambda one: (abs(difference(one)), one))
+    n_ext, n_int = tried[best]
+    history = [(one, *tried[one]) for one in sorted(tried)]
+    return best, reading.residual_offset_pf(best, n_ext, n_int, reference_pf), history

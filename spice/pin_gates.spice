@@ -1,0 +1,57 @@
+* ---------------------------------------------------------------------------
+* pin_gates.spice    Sense rail charge, pin select, park and clamp
+* ---------------------------------------------------------------------------
+.subckt pin_gates avdd vss vlow dp ci vs chg sel_ext sel_int park_ext park_int pd
+
+* ---------------------------------------------------------------------------
+* Control inverters
+* ---------------------------------------------------------------------------
+XMPC  chg_b      chg      avdd avdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, gate load only
+XMNC  chg_b      chg      vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
+XMPE  sel_ext_b  sel_ext  avdd avdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
+XMNE  sel_ext_b  sel_ext  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
+XMPI  sel_int_b  sel_int  avdd avdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPE
+XMNI  sel_int_b  sel_int  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMNE
+XMPPE park_ext_b park_ext avdd avdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
+XMNPE park_ext_b park_ext vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
+XMPPI park_int_b park_int avdd avdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPPE
+XMNPI park_int_b park_int vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMNPE
+
+* ---------------------------------------------------------------------------
+* Charge gate
+* ---------------------------------------------------------------------------
+* The off PMOS has Vsg = 0 and up to 0.57 V across it when vs is low, so its
+* channel is long to keep that leakage into vs below 1 nA at fast.
+XMPCG vs   chg_b avdd avdd sg13_lv_pmos w=0.5u  l=1u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ about 20 kOhm at slow
+XMNCG avdd chg   vs   vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, helps only from a cold rail
+
+* ---------------------------------------------------------------------------
+* Ext and int gates
+* ---------------------------------------------------------------------------
+* The PMOS width trades on-resistance at slow (0.75 V) against leakage at
+* fast (off, Vsg = 0 with vs at avdd). The product is about 22 kOhm x nA for
+* any length, so 5 kOhm and 4 nA cannot both be met. Leakage was kept.
+XMPEG dp sel_ext_b vs avdd sg13_lv_pmos w=3u   l=0.5u  ad=1.02p  as=1.02p  pd=6.68u ps=6.68u  $ 6 kOhm at slow, 3.5 nA off at fast
+XMNEG dp sel_ext   vs vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ conducts below about 0.5 V only
+XMPIG ci sel_int_b vs avdd sg13_lv_pmos w=3u   l=0.5u  ad=1.02p  as=1.02p  pd=6.68u ps=6.68u  $ copy of XMPEG
+XMNIG ci sel_int   vs vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of XMNEG
+
+* ---------------------------------------------------------------------------
+* Parks
+* ---------------------------------------------------------------------------
+* The two parks are exact copies, so the leakage of the off park during its
+* own count cancels in the count ratio.
+XMPPEG dp   park_ext_b vlow avdd sg13_lv_pmos w=0.15u l=4u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ slow on purpose, 55 pA off at fast
+XMNPEG dp   park_ext   vlow vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, pulls a cold pin up
+XMPPIG ci   park_int_b vlow avdd sg13_lv_pmos w=0.15u l=4u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPPEG
+XMNPIG ci   park_int   vlow vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMNPEG
+
+* ---------------------------------------------------------------------------
+* Rail clamp
+* ---------------------------------------------------------------------------
+* Three stacked minimum devices, because a longer lv NMOS leaks more.
+XMNCL1 vs     pd vs_cl1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stack of three, 0.4 nA off at fast
+XMNCL2 vs_cl1 pd vs_cl2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNCL3 vs_cl2 pd vss    vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+.ends pin_gates
