@@ -14,6 +14,7 @@ Delay chain charge, leakage and delay
 
 vavdd  avdd_s  0  {vdd}
 ravdd  avdd_s  avdd  10
+cavdd  avdd    0     1p
 vlow   vlow_s  0  {vlow}
 rlow   vlow_s  vlow  10
 vref   vref_s  0  {vlow}
@@ -37,7 +38,7 @@ rdbloff dbloff_s dbl_off 1k
 vclr    clr_s    0  0
 rclr    clr_s    clr     1k
 
-* Launch: six cycles, idle low to 8 us, then idle high
+* Launch, six cycles, then idle low until 8 us and idle high after
 vlaunch launch_s 0 pwl(
 +     0n {vdd}
 +  999.5n {vdd}  1000.5n 0  1294.5n 0  1295.5n {vdd}
@@ -81,20 +82,26 @@ Xarb_dbl  out_dbl  out_ref lost_dbl  vlow 0 clr arbiter
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-* Charge is integrated over four whole cycles after the first, from 50 ns
-* before a launch edge, and includes the rail leakage over those cycles.
+* Charge is integrated over four whole cycles after the first, starting 50 ns
+* before a launch, so it includes the rail leakage over those cycles. Idle
+* current is read 3 us after the last edge, while the double-range plates
+* still bleed, because a count sees the same bleed.
 
 .control
 run
 
-* rails read back from the sources
+* a run cut short by a convergence failure prints no figures
+let t_last = time[length(time)-1]
+if t_last lt 11.9e-6
+  quit 1
+end
+
 meas tran v_high find v(high_s) at=1000n
 meas tran v_low  find v(lowr_s) at=1000n
-
 meas tran q_high integ i(vhigh) from=1540n to=3900n
 meas tran q_low  integ i(vlowr) from=1540n to=3900n
 meas tran q_dbl  integ i(vdblr) from=1540n to=3900n
-meas tran i_idle_low  avg i(vhigh) from=7000n to=7950n
+meas tran i_idle_low  avg i(vhigh) from=7000n  to=7950n
 meas tran i_idle_high avg i(vhigh) from=11000n to=11950n
 
 let half_high = v_high/2
@@ -102,11 +109,14 @@ let half_low  = v_low/2
 meas tran t_low  trig v(in_low)  val=$&half_high rise=2 targ v(out_low)  val=$&half_low  rise=2
 meas tran t_high trig v(in_high) val=$&half_high rise=2 targ v(out_high) val=$&half_high rise=2
 
-let csw_ff      = -q_high/4/v_high*1e15
-let csw_vlow_ff = -q_low/4/v_low*1e15
-let csw_dbl_ff  = -q_dbl/4/v_high*1e15
-let leak_na     = -1e9*min(i_idle_low, i_idle_high)
-let delay_ns    = t_low*1e9
+let csw_ff       = -q_high/4/v_high*1e15
+let csw_vlow_ff  = -q_low/4/v_low*1e15
+let csw_dbl_ff   = -q_dbl/4/v_high*1e15
+let leak_na      = -i_idle_low*1e9
+if i_idle_high lt i_idle_low
+  let leak_na    = -i_idle_high*1e9
+end
+let delay_ns     = t_low*1e9
 let delay_vdd_ns = t_high*1e9
 print csw_ff csw_vlow_ff csw_dbl_ff leak_na delay_ns delay_vdd_ns
 .endc

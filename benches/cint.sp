@@ -24,10 +24,10 @@ Rsel_off sel_off_src sel_off 1k
 * ---------------------------------------------------------------------------
 * Arrays at codes 0, 3, 4 and 15
 * ---------------------------------------------------------------------------
-* ci is held at vdd while the selected groups settle (leakage window), then
-* swept 0.9 -> 1.1 -> 0.9 V at 2 mV/us. The swept current gives C and the
-* up and down halves cancel the leakage. Windows start 30 us into each sweep
-* because the largest group settles behind its switch with tau near 3 us.
+* ci is held at vdd for the leakage window, then swept from 0.9 to 1.1 V and
+* back at 2 mV/us. The up and down halves cancel the leakage. Each window
+* starts 30 us into its sweep, because the groups lag ci behind their
+* switches by up to a few microseconds at slow.
 Vci0  ci0_src  0 pwl(0 {vdd} 60u {vdd} 70u 0.9 90u 0.9 190u 1.1 200u 1.1 300u 0.9)
 Vci3  ci3_src  0 pwl(0 {vdd} 60u {vdd} 70u 0.9 90u 0.9 190u 1.1 200u 1.1 300u 0.9)
 Vci4  ci4_src  0 pwl(0 {vdd} 60u {vdd} 70u 0.9 90u 0.9 190u 1.1 200u 1.1 300u 0.9)
@@ -62,6 +62,16 @@ meas tran up4   avg i(Vci4)  from=120u to=160u
 meas tran dn4   avg i(Vci4)  from=230u to=270u
 meas tran up15  avg i(Vci15) from=120u to=160u
 meas tran dn15  avg i(Vci15) from=230u to=270u
+
+* a window past the end of the run averages to zero without an error
+let tend = time[length(time) - 1]
+let bad = (tend lt 299u) + (leak0 eq 0) + (leak3 eq 0) + (leak15 eq 0)
+let bad = bad + (up0 ge 0) + (up3 ge 0) + (up4 ge 0) + (up15 ge 0)
+let bad = bad + (dn0 le 0) + (dn3 le 0) + (dn4 le 0) + (dn15 le 0)
+if bad > 0
+  echo "error: a measurement window is empty or has the wrong sign"
+  quit 1
+end
 
 * source current is negative when it charges ci
 let c0  = (dn0  - up0)  / (2 * 2000) * 1e12

@@ -68,25 +68,35 @@ meas tran v_vse  find v(vse)  at=10u
 meas tran i_int  find i(Vcii) at=10u
 meas tran v_cii  find v(cii)  at=10u
 meas tran v_vsi  find v(vsi)  at=10u
-let r_ext = (v_dpe - v_vse) / abs(i_ext) / 1e3
-let r_int = (v_cii - v_vsi) / abs(i_int) / 1e3
-echo "ron_ext_kohm = $&r_ext"
-echo "ron_int_kohm = $&r_int"
 
-* rail leakage, larger of the two rail levels
+* rail leakage
 meas tran leak_high avg i(Vvsl) from=15u to=20u
 meas tran leak_low  avg i(Vvsl) from=35u to=40u
-let leak_max = max(abs(leak_high), abs(leak_low)) * 1e9
-let leak_hi_na = leak_high * 1e9
-let leak_lo_na = leak_low * 1e9
-echo "rail_leak_high_na = $&leak_hi_na"
-echo "rail_leak_low_na = $&leak_lo_na"
-echo "rail_leak_na = $&leak_max"
 
 * rail capacitance, sweep windows at 0.95 to 1.05 V
 meas tran i_up avg i(Vvsc) from=30.25u to=30.75u
 meas tran i_dn avg i(Vvsc) from=33.25u to=33.75u
+
+* a window past the end of the run averages to zero without an error
+let tend = time[length(time) - 1]
+let bad = (tend lt 39.9u) + (i_ext ge 0) + (i_int ge 0)
+let bad = bad + (leak_high eq 0) + (leak_low eq 0) + (i_up ge 0) + (i_dn le 0)
+if bad > 0
+  echo "error: a measurement is empty or has the wrong sign"
+  quit 1
+end
+
+let r_ext = (v_dpe - v_vse) / abs(i_ext) / 1e3
+let r_int = (v_cii - v_vsi) / abs(i_int) / 1e3
+let leak_hi_na = leak_high * 1e9
+let leak_lo_na = leak_low * 1e9
+let leak_max = max(abs(leak_high), abs(leak_low)) * 1e9
 let c_rail = (i_dn - i_up) / (2 * 0.2e6) * 1e15
+echo "ron_ext_kohm = $&r_ext"
+echo "ron_int_kohm = $&r_int"
+echo "rail_leak_high_na = $&leak_hi_na"
+echo "rail_leak_low_na = $&leak_lo_na"
+echo "rail_leak_na = $&leak_max"
 echo "c_rail_ff = $&c_rail"
 .endc
 .end

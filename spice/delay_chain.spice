@@ -1,34 +1,78 @@
+* ---------------------------------------------------------------------------
+* delay_chain.spice    Four-stage delay chain with switchable load
+* ---------------------------------------------------------------------------
+
 .subckt delay_chain in out vsup vss dbl
-XP11 n1 in p11 vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XP12 p11 in vsup vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XN11 n1 in m11 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XN12 m11 in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XC1 n1 vss cap_cmim w=1.6u l=1.6u
-XD1 n1 x1 cap_cmim w=2.0u l=2.0u
-XS11 x1 dbl s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XS12 s1 dbl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XP21 n2 n1 p21 vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XP22 p21 n1 vsup vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XN21 n2 n1 m21 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XN22 m21 n1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XC2 n2 vss cap_cmim w=1.6u l=1.6u
-XD2 n2 x2 cap_cmim w=2.0u l=2.0u
-XS21 x2 dbl s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XS22 s2 dbl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XP31 n3 n2 p31 vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XP32 p31 n2 vsup vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XN31 n3 n2 m31 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XN32 m31 n2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XC3 n3 vss cap_cmim w=1.6u l=1.6u
-XD3 n3 x3 cap_cmim w=2.0u l=2.0u
-XS31 x3 dbl s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XS32 s3 dbl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XP41 out n3 p41 vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XP42 p41 n3 vsup vsup sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u
-XN41 out n3 m41 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XN42 m41 n3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XC4 out vss cap_cmim w=1.6u l=1.6u
-XD4 out x4 cap_cmim w=2.0u l=2.0u
-XS41 x4 dbl s4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-XS42 s4 dbl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------------------
+* Stage 1
+* ---------------------------------------------------------------------------
+
+* PMOS stack at 0.35 um length cuts its off current at 125 C
+XP11 n1   in   p1   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP12 p1   in   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* NMOS stack at 0.3/0.13, the lowest-leakage size in this kit. A longer or
+* narrower NMOS leaks more (reverse short-channel and narrow-width effects).
+XN11 n1   in   m1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN12 m1   in   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Minimum MIM on each inner node brings C_sw to 20 fF with the gate loads
+XC1  n1   vss  cap_cmim w=1.14u l=1.14u
+
+* Double-range load, about 5 fF. The switch sits on the ground side so that
+* it passes vss at any vsup. When off, the floating plate leaves only the
+* junction load, but the stack still bleeds the plate while the node is high,
+* so three devices are stacked to keep that bleed small.
+XD1  n1   x1   cap_cmim w=1.75u l=1.75u
+XS11 x1   dbl  s11  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS12 s11  dbl  s12  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS13 s12  dbl  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------------------
+* Stage 2
+* ---------------------------------------------------------------------------
+
+XP21 n2   n1   p2   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP22 p2   n1   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XN21 n2   n1   m2   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN22 m2   n1   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XC2  n2   vss  cap_cmim w=1.14u l=1.14u
+
+* double-range load
+XD2  n2   x2   cap_cmim w=1.75u l=1.75u
+XS21 x2   dbl  s21  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS22 s21  dbl  s22  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS23 s22  dbl  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------------------
+* Stage 3
+* ---------------------------------------------------------------------------
+
+XP31 n3   n2   p3   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP32 p3   n2   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XN31 n3   n2   m3   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN32 m3   n2   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XC3  n3   vss  cap_cmim w=1.14u l=1.14u
+
+* double-range load
+XD3  n3   x3   cap_cmim w=1.75u l=1.75u
+XS31 x3   dbl  s31  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS32 s31  dbl  s32  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS33 s32  dbl  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------------------
+* Stage 4
+* ---------------------------------------------------------------------------
+
+XP41 out  n3   p4   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP42 p4   n3   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XN41 out  n3   m4   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN42 m4   n3   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* No MIM on out, which carries the arbiter input and its wiring instead
+
+* double-range load
+XD4  out  x4   cap_cmim w=1.75u l=1.75u
+XS41 x4   dbl  s41  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS42 s41  dbl  s42  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS43 s42  dbl  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
 .ends delay_chain

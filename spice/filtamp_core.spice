@@ -18,9 +18,9 @@ Xsense launch_s out_s vs vss dbl delay_chain
 Xref   launch_r out_r vr vss dbl delay_chain
 
 * reference rail behind a copy of the ext gate, always on
-XMrgn vr avdd vlow vss sg13_lv_nmos w=REFGATE_WN l=0.13u ad=REFGATE_ADN as=REFGATE_ADN pd=REFGATE_PDN ps=REFGATE_PDN
-XMrgp vr vss vlow avdd sg13_lv_pmos w=REFGATE_WP l=0.13u ad=REFGATE_ADP as=REFGATE_ADP pd=REFGATE_PDP ps=REFGATE_PDP
-XCrc vr vss cap_cmim w=REFCC_W l=REFCC_W $ copy of the pin-gate share of C_c
+XMrgp vlow vss  vr avdd sg13_lv_pmos w=2.4u l=0.5u  ad=0.82p  as=0.82p  pd=5.48u ps=5.48u $ copy of the ext gate PMOS
+XMrgn vlow avdd vr vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of the ext gate NMOS
+XCrc  vr   vss  cap_cmim w=3.8u l=3.8u $ 22 fF, the pin gates' share of C_c
 
 * arbiter and pin gates
 Xarb out_s out_r lost vlow vss clr arbiter

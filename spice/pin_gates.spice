@@ -29,11 +29,12 @@ XMNCG avdd chg   vs   vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.
 * Ext and int gates
 * ---------------------------------------------------------------------------
 * The PMOS width trades on-resistance at slow (0.75 V) against leakage at
-* fast (off, Vsg = 0 with vs at avdd). The product is about 22 kOhm x nA for
-* any length, so 5 kOhm and 4 nA cannot both be met. Leakage was kept.
-XMPEG dp sel_ext_b vs avdd sg13_lv_pmos w=3u   l=0.5u  ad=1.02p  as=1.02p  pd=6.68u ps=6.68u  $ 6 kOhm at slow, 3.5 nA off at fast
+* fast (off, Vsg = 0 with vs at avdd, plus gate tunnelling while on). The
+* product is about 22 kOhm x nA at any length, so 5 kOhm and 4 nA cannot both
+* be met. The width is set by the leakage, and the on-resistance is missed.
+XMPEG dp sel_ext_b vs avdd sg13_lv_pmos w=2.4u l=0.5u  ad=0.82p  as=0.82p  pd=5.48u ps=5.48u  $ 7.4 kOhm at slow, 2.8 nA off at fast
 XMNEG dp sel_ext   vs vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ conducts below about 0.5 V only
-XMPIG ci sel_int_b vs avdd sg13_lv_pmos w=3u   l=0.5u  ad=1.02p  as=1.02p  pd=6.68u ps=6.68u  $ copy of XMPEG
+XMPIG ci sel_int_b vs avdd sg13_lv_pmos w=2.4u l=0.5u  ad=0.82p  as=0.82p  pd=5.48u ps=5.48u  $ copy of XMPEG
 XMNIG ci sel_int   vs vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of XMNEG
 
 * ---------------------------------------------------------------------------
@@ -47,11 +48,27 @@ XMPPIG ci   park_int_b vlow avdd sg13_lv_pmos w=0.15u l=4u    ad=0.051p as=0.051
 XMNPIG ci   park_int   vlow vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMNPEG
 
 * ---------------------------------------------------------------------------
+* Array twins
+* ---------------------------------------------------------------------------
+* During the int count each of the four array groups leaves one off path
+* from ci to vlow. These copies of a group's switch give dp the same four
+* paths during the ext count, so that leakage is seen by both counts.
+XMPT0 dp avdd vlow avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of the array's group switch
+XMNT0 dp vss  vlow vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPT1 dp avdd vlow avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNT1 dp vss  vlow vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPT2 dp avdd vlow avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNT2 dp vss  vlow vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPT3 dp avdd vlow avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNT3 dp vss  vlow vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* ---------------------------------------------------------------------------
 * Rail clamp
 * ---------------------------------------------------------------------------
-* Three stacked minimum devices, because a longer lv NMOS leaks more.
-XMNCL1 vs     pd vs_cl1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stack of three, 0.4 nA off at fast
+* Stacked minimum devices, because a longer lv NMOS leaks more.
+XMNCL1 vs     pd vs_cl1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stack of four, about 0.3 nA off at fast
 XMNCL2 vs_cl1 pd vs_cl2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMNCL3 vs_cl2 pd vss    vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNCL3 vs_cl2 pd vs_cl3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMNCL4 vs_cl3 pd vss    vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .ends pin_gates
