@@ -14,7 +14,12 @@ Vvlow vlow_src 0 {vlow}
 Rvlow vlow_src vlow_in 1k
 
 * clock and firmware controls
-Vclk   clk_src   0 pulse(0 {vdd} 1u 1n 1n {period/2-1n} {period})
+* Breakpoints 10 ns and 2 ns ahead of each edge keep the step short into
+* the edge. With longer steps ngspice stops with "timestep too small" at
+* the start of a launch edge.
+Vclk   clk_src   0 pwl(0 0 {1u-10n} 0 {1u-2n} 0 1u 0 {1u+1n} {vdd}
++ {1u+period/2-10n} {vdd} {1u+period/2-2n} {vdd} {1u+period/2} {vdd} {1u+period/2+1n} 0
++ {1u+period-10n} 0 {1u+period-2n} 0 {1u+period} 0) r=1u
 Rclk   clk_src   clk 200
 Vrst   rst_src   0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
 Rrst   rst_src   rst_n 1k

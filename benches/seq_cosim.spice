@@ -45,7 +45,7 @@ aseq [d_clk d_rst_n d_start d_code3 d_code2 d_code1 d_code0 d_range_dbl d_finish
 * ---------------------------------------------------------------------------
 * The high level is the corner's {vdd}, the value every bench gives avdd,
 * so avdd is in the pin list only.
-* A small-cell driver is modelled as 2 kOhm behind a 100 ps edge.
+* A small-cell driver is modelled as 2 kOhm behind a 1 ns edge.
 aout [d_run d_chg d_sel_ext d_sel_int d_park_ext d_park_int d_pd d_dbl d_clr
 +     d_cc0 d_cc1 d_cc2 d_cc3 d_done d_busy d_oor
 +     d_ce0 d_ce1 d_ce2 d_ce3 d_ce4 d_ce5 d_ce6 d_ce7 d_ce8
@@ -61,7 +61,7 @@ aout [d_run d_chg d_sel_ext d_sel_int d_park_ext d_park_int d_pd d_dbl d_clr
 +     %vd(drv_ci7 vss) %vd(drv_ci8 vss)]
 +    seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-+ input_load=1f t_rise=100p t_fall=100p
++ input_load=1f t_rise=1n t_fall=1n
 
 rrun      drv_run      run      2k
 rchg      drv_chg      chg      2k

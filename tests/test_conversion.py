@@ -14,6 +14,10 @@ supply_ua = 9.100000e-02
 """
 
 
+def test_op_warning_is_not_a_failure():
+    assert conversion.parse_log("Warning: Dynamic gmin stepping failed\n" + GOOD).count_ext == 131
+
+
 def test_good_log():
     result = conversion.parse_log(GOOD)
     assert (result.count_ext, result.count_int, result.code) == (131, 93, 3)
@@ -27,6 +31,7 @@ def test_good_log():
     GOOD.replace("1.310000e+02", "1.315000e+02"),
     GOOD.replace("9.300000e+01", "-9.300000e+01"),
     GOOD + "Error: measure t_done failed!\n",
+    GOOD + " meas tran t_done when v(done)=0.5 rise=1 failed!\n",
     GOOD + "doAnalyses: TRAN:  Timestep too small; time = 1e-05\n",
     "",
 ])

@@ -11,10 +11,11 @@ from . import reading
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "conversion.spice"
+EXT_BENCH = ROOT / "benches" / "ext_count.spice"
 SEQUENCER = "$ROOT/build/seq/filtamp_seq.vvp"
 FIGURES = ("count_ext", "count_int", "code_out", "conversion_us", "supply_ua")
 _LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
-_FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b|.*timestep too small|.*simulation\(s\) aborted|.*failed!?\s*$)")
+_FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|meas\w*\s.*failed!.*)$")
 
 
 @dataclass
@@ -39,27 +40,33 @@ def parse_capacitance(text):
     return value
 
 
-def parse_log(text):
-    """The figures of a conversion run, from its ngspice log."""
+def parse_figures(text, names):
+    """The named figures of a run, from its ngspice log. Counts must be whole."""
     if bad := _FAILURE.search(text):
         raise RuntimeError(f"ngspice failed: {bad[0].strip()[:160]}")
     found = {}
     for line in text.splitlines():
         match = _LINE.match(line)
-        if match and match[1].lower() in FIGURES:
+        if match and match[1].lower() in names:
             try:
                 found[match[1].lower()] = float(match[2])
             except ValueError:
                 raise RuntimeError(f"unreadable figure line: {line.strip()!r}") from None
-    if missing := [name for name in FIGURES if name not in found]:
+    if missing := [name for name in names if name not in found]:
         raise RuntimeError(f"the run printed no {', '.join(missing)}")
-    counts = []
-    for name in ("count_ext", "count_int", "code_out"):
+    for name in names:
         value = found[name]
-        if value != int(value) or value < 0:
-            raise RuntimeError(f"{name} = {value} is not a count")
-        counts.append(int(value))
-    return Conversion(*counts, found["conversion_us"], found["supply_ua"])
+        if name.startswith(("count", "code")):
+            if value != int(value) or value < 0:
+                raise RuntimeError(f"{name} = {value} is not a count")
+            found[name] = int(value)
+    return found
+
+
+def parse_log(text):
+    """The figures of a whole conversion."""
+    found = parse_figures(text, FIGURES)
+    return Conversion(found["count_ext"], found["count_int"], found["code_out"], found["conversion_us"], found["supply_ua"])
 
 
 def inline(path, seen=()):
@@ -72,18 +79,18 @@ def inline(path, seen=()):
         match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
         if match:
             lines += inline(path.parent / match[1], (*seen, path))
-        else:
+        elif not line.lstrip().startswith("*"):
             lines.append(line.replace(SEQUENCER, "./filtamp_seq.vvp"))
     return [line for line in lines if line.strip().lower() != ".end"]
 
 
-def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, title="Filtamp conversion"):
+def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, title="Filtamp conversion", body=BENCH):
     """A conversion deck: models, cells, the analog top, the sequencer and the bench."""
     bits = [(code >> bit) & 1 for bit in range(4)]
     reading.code_pf(code)
     if not 0 < cext_pf < 20:
         raise ValueError(f"{cext_pf} pF is outside what the bench drives")
-    lines = [title, f".include {header}", f".include {netlist}", *inline(BENCH)]
+    lines = [title, f".include {header}", f".include {netlist}", *inline(body)]
     if temp is not None:
         lines.append(f".temp {temp}")
     if vdd is not None:
@@ -94,7 +101,7 @@ def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, titl
     return "\n".join(lines + [".end", ""])
 
 
-def run(folder, text, name="conversion", minutes=20):
+def run(folder, text, name="conversion", minutes=20, figures=None):
     """Run one deck in its own folder with the sequencer image linked beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,4 +118,4 @@ def run(folder, text, name="conversion", minutes=20):
     (folder / f"{name}.log").write_text(log)
     if done.returncode:
         raise RuntimeError(f"ngspice exited {done.returncode}; see {folder / (name + '.log')}")
-    return parse_log(log)
+    return parse_figures(log, figures) if figures else parse_log(log)

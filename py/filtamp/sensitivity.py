@@ -17,10 +17,11 @@ def main():
     cext = conversion.parse_capacitance(environment("SIGNOFF_CEXT"))
     counts = []
     for cap in (cext - HALF_STEP_PF, cext + HALF_STEP_PF):
-        text = conversion.deck(header, netlist, cap, CODE, cpad_pf=design.PAD_PF, title="Filtamp sensitivity conversion")
-        result = conversion.run(folder / f"cext_{cap:.3f}p", text)
-        print(f"{cap:.3f} pF: N_ext {result.count_ext}", flush=True)
-        counts.append(result.count_ext)
+        text = conversion.deck(header, netlist, cap, CODE, cpad_pf=design.PAD_PF, title="Filtamp external count",
+                               body=conversion.EXT_BENCH)
+        count = conversion.run(folder / f"cext_{cap:.3f}p", text, figures=("count_ext",))["count_ext"]
+        print(f"{cap:.3f} pF: N_ext {count}", flush=True)
+        counts.append(count)
     print(f"counts_per_250ff = {counts[1] - counts[0]}")
     return 0
 
