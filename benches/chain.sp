@@ -116,8 +116,9 @@ let leak_na      = -i_idle_low*1e9
 if i_idle_high lt i_idle_low
   let leak_na    = -i_idle_high*1e9
 end
+let k_per_pf     = ln(v_high/v_low)/(csw_ff*1e-3)
 let delay_ns     = t_low*1e9
 let delay_vdd_ns = t_high*1e9
-print csw_ff csw_vlow_ff csw_dbl_ff leak_na delay_ns delay_vdd_ns
+print csw_ff csw_vlow_ff csw_dbl_ff k_per_pf leak_na delay_ns delay_vdd_ns
 .endc
 .end

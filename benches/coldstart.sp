@@ -12,7 +12,7 @@ Filtamp cold start: first reading after power-down against a warm one
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
 
 .control
-tran 50n 540u 0 100n
+tran 50n 540u 0 100n uic
 meas tran t_cold when v(done)=0.5 rise=1
 meas tran t_warm when v(done)=0.5 rise=2
 let t_read_cold = t_cold + 1u

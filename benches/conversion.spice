@@ -9,7 +9,7 @@
 + v(cc0) v(cc1) v(cc2) v(cc3)
 
 .control
-tran 50n 290u 0 100n
+tran 50n 290u 0 100n uic
 meas tran t_start when v(start)=0.5 rise=1
 meas tran t_done when v(done)=0.5 rise=1
 let t_read = t_done + 1u

@@ -7,7 +7,7 @@
 
 .control
 stop when v(sel_int) > 0.6
-tran 50n 290u 0 100n
+tran 50n 290u 0 100n uic
 let t_read = time[length(time) - 1]
 meas tran sel_int_level find v(sel_int) at=$&t_read
 if sel_int_level lt 0.5

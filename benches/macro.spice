@@ -8,9 +8,10 @@
 .param period=590n trst=2u tstart=3u tagain=1
 
 * supplies through their source impedance
-Vavdd avdd_src 0 {vdd}
+* supplies ramp up from zero, so every deck starts with uic
+Vavdd avdd_src 0 pwl(0 0 0.5u {vdd})
 Ravdd avdd_src avdd 2
-Vvlow vlow_src 0 {vlow}
+Vvlow vlow_src 0 pwl(0 0 0.5u {vlow})
 Rvlow vlow_src vlow_in 1k
 
 * clock and firmware controls

@@ -3,12 +3,12 @@ Filtamp standby: macro powered down, sequencer held in reset
 * standby.sp    Supply current in power-down
 * ---------------------------------------------------------------------------
 .include macro.spice
-.param trst=1 tstart=1
+.param trst=1 tstart=1 tagain=2
 
 .save i(vavdd) i(vvlow) v(pd)
 
 .control
-tran 50n 30u 0 100n
+tran 50n 30u 0 100n uic
 meas tran pd_level find v(pd) at=29u
 meas tran i_avdd avg i(vavdd) from=20u to=30u
 meas tran i_vlow avg i(vvlow) from=20u to=30u

@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "conversion.spice"
 EXT_BENCH = ROOT / "benches" / "ext_count.spice"
 SEQUENCER = "$ROOT/build/seq/filtamp_seq.vvp"
+MAX_STEPS_NS = (100, 40, 15)
 FIGURES = ("count_ext", "count_int", "code_out", "conversion_us", "supply_ua")
+_TRAN = re.compile(r"(?im)^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)")
+_STALLED = re.compile(r"(?i)timestep too small")
 _LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
 _FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|meas\w*\s.*failed!.*)$")
 
@@ -70,15 +73,19 @@ def parse_log(text):
 
 
 def inline(path, seen=()):
-    """The bench body with its own .include files read in, and the sequencer image taken from the run folder."""
+    """A bench file with its own .include files read in, and the sequencer image taken from the run folder."""
     path = Path(path)
     if path in seen:
         raise ValueError(f"{path} includes itself")
+    return inline_text(path.read_text(), path.parent, (*seen, path))
+
+
+def inline_text(text, folder, seen=()):
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
         if match:
-            lines += inline(path.parent / match[1], (*seen, path))
+            lines += inline(Path(folder) / match[1], seen)
         elif not line.lstrip().startswith("*"):
             lines.append(line.replace(SEQUENCER, "./filtamp_seq.vvp"))
     return [line for line in lines if line.strip().lower() != ".end"]
@@ -101,8 +108,26 @@ def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, titl
     return "\n".join(lines + [".end", ""])
 
 
-def run(folder, text, name="conversion", minutes=20, figures=None):
-    """Run one deck in its own folder with the sequencer image linked beside it."""
+def with_max_step(text, step_ns):
+    """The deck with the maximum step of every transient set to step_ns."""
+    changed, count = _TRAN.subn(lambda match: f"{match[1]}{step_ns}n", text)
+    if not count:
+        raise ValueError("the deck has no transient with a maximum step")
+    return changed
+
+
+def figure_lines(text):
+    """Every 'name = number' line of a log, as ngspice printed it."""
+    return [line.strip() for line in text.splitlines() if _LINE.match(line)]
+
+
+def run(folder, text, name="conversion", minutes=20, figures=None, say=print):
+    """Run one deck in its own folder with the sequencer image linked beside it.
+
+    ngspice can stop with 'timestep too small' at the start of a clock edge.
+    Such a run is repeated whole with a shorter maximum step, at most twice;
+    any other failure ends the run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = ROOT / "build" / "seq" / "filtamp_seq.vvp"
@@ -111,11 +136,22 @@ def run(folder, text, name="conversion", minutes=20, figures=None):
     link = folder / "filtamp_seq.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(image)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    for attempt, step in enumerate(MAX_STEPS_NS):
+        deck_name = name if attempt == 0 else f"{name}_step{step}n"
+        (folder / f"{deck_name}.sp").write_text(text if attempt == 0 else with_max_step(text, step))
+        done = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        log = done.stdout + done.stderr
+        (folder / f"{deck_name}.log").write_text(log)
+        if _STALLED.search(log) and attempt + 1 < len(MAX_STEPS_NS):
+            say(f"{deck_name}: ngspice stalled at an edge; rerun whole with a "
+                f"{MAX_STEPS_NS[attempt + 1]} ns maximum step", flush=True)
+            continue
+        break
     if done.returncode:
-        raise RuntimeError(f"ngspice exited {done.returncode}; see {folder / (name + '.log')}")
+        raise RuntimeError(f"ngspice exited {done.returncode}; see {folder / (deck_name + '.log')}")
+    if figures == ():
+        if bad := _FAILURE.search(log):
+            raise RuntimeError(f"ngspice failed: {bad[0].strip()[:160]}")
+        return log
     return parse_figures(log, figures) if figures else parse_log(log)
