@@ -15,7 +15,7 @@ include mk/seq.mk
 
 # one conversion at typical
 convert: seq-vvp
-	$(PYTHON) -m filtamp.convert --cext $(CEXT) --code $(CODE)
+	$(PYTHON) -m filtamp.convert --cext $(CEXT) --code $(CODE) $(if $(OFFSET),--offset $(OFFSET))
 
 # unit tests, sequencer testbench, then sign-off of every configuration
 test: unit seq-test signoff pending

@@ -4,7 +4,7 @@
 .include ../spice/filtamp_analog.spice
 .include seq_cosim.spice
 
-.param cext=5.0p cpad=0.5p code0=1 code1=1 code2=0 code3=0
+.param cext=5.0p cpad=0.3p code0=1 code1=1 code2=0 code3=0
 .param period=590n trst=2u tstart=3u tagain=1
 
 * supplies through their source impedance

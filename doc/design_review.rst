@@ -115,11 +115,13 @@ The findings and their cover are listed below.
        conversion takes about 227 us, over the 220 us limit, while no bench
        loaded ``dp`` with a pad.
      - serious
-     - The datasheet allows at most 0.5 pF of pad and wiring on ``dp``,
-       every macro bench loads ``dp`` with 0.5 pF, and the C_sw window is
-       set so that k stays under 29.8 counts/pF at the highest point.
-     - ``top`` bench at every corner with the pad; the crossing -40 C,
-       1.32 V has not been run yet.
+     - The datasheet allows at most 0.3 pF of pad and wiring on ``dp``
+       (0.5 pF took the untrimmed reading at fast to 6.07 pF), every macro
+       bench loads ``dp`` with 0.3 pF, and the chain's k is held to
+       29.8 counts/pF or less at every corner.
+     - ``top`` bench at every corner with the pad; row
+       ``conversion_time_cold_high`` at 1.32 V and -40 C on every process
+       corner; row ``chain_k``.
    * - C2
      - The macro rows run on the schematic with estimated wiring, so a
        drawn core with more switched capacitance (C_sw of 23 fF instead of

@@ -36,6 +36,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run one Filtamp conversion at the typical corner.")
     parser.add_argument("--cext", default="3.5p", help="sensor capacitance, 2p to 5p (default 3.5p)")
     parser.add_argument("--code", type=int, default=3, help="trim code, 0 to 15 (default 3)")
+    parser.add_argument("--offset", type=float, help="stored residual offset of the trim in pF, for a trimmed reading")
     parser.add_argument("--out", default="build/convert", help="run folder")
     args = parser.parse_args(argv)
     try:
@@ -51,13 +52,16 @@ def main(argv=None):
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    common = design.COMMON_PF + design.PAD_PF
-    value = reading.reading_pf(result.count_ext, result.count_int, args.code, 0.0, common)
     print(f"cext           {cext:.3f} pF (with {design.PAD_PF} pF pad)")
     print(f"code           {result.code}")
     print(f"count_ext      {result.count_ext}")
     print(f"count_int      {result.count_int}")
-    print(f"reading        {value:.3f} pF (nominal trim: code {args.code}, offset 0)")
+    print(f"reading        {reading.untrimmed_pf(result.count_ext, result.count_int, args.code):.3f} pF "
+          f"(untrimmed, C(code) x N_ext / N_int)")
+    if args.offset is not None:
+        common = design.COMMON_PF + design.PAD_PF
+        value = reading.reading_pf(result.count_ext, result.count_int, args.code, args.offset, common)
+        print(f"trimmed        {value:.3f} pF (code {args.code}, offset {args.offset} pF)")
     print(f"conversion     {result.conversion_us:.1f} us")
     print(f"supply         {result.supply_ua:.3f} uA")
     return 0

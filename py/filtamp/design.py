@@ -7,7 +7,7 @@ COMMON_PF = 0.20
 
 # Pad and wiring capacitance on dp in the macro benches, in pF. The integrator
 # adds the real pad to C_c.
-PAD_PF = 0.5
+PAD_PF = 0.3
 
 # Trim point
 TRIM_TEMP = 27

@@ -1,0 +1,138 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Filtamp capacitive tamper-sense macro
+.. ---------------------------------------------------------------------------
+
+==========================================
+Filtamp capacitive tamper-sense macro
+==========================================
+
+1. Description
+==============
+
+Filtamp converts an external sense capacitor of 2 to 5 pF on one pin
+(``dp``) into two counts, from which the firmware computes the capacitance
+with a one-point production trim. It is a hard macro for IHP SG13G2 with
+sg13_lv devices, runs from 1.08 to 1.32 V over -40 to 125 C, and takes a
+1.695 MHz clock.
+
+The macro uses iterative delay-chain discharge. The sense capacitor is
+charged to AVDD and then supplies a four-inverter sense chain alone. Every
+rising clock edge launches an edge into the sense chain and into an
+identical reference chain that runs from V_low (0.75 V, filtered from the
+bench by a 100 kOhm rhigh resistor and a 10 pF MIM capacitor). Each edge
+takes a fixed charge from the sense capacitor, so its voltage steps down and
+the sense chain slows. A cross-coupled NAND arbiter decides on every edge
+which chain finished first, and the external count N_ext is the number of
+edges that the sense chain won. The internal array C_int is then charged
+and counted on the same chain and arbiter, giving N_int. Because both counts
+come from one chain, the charge per edge, the supply and the arbiter offset
+cancel in their ratio.
+
+2. Block diagram
+================
+
+The analog top ``filtamp_analog`` holds the blocks below. The sequencer
+``filtamp_seq`` is synthesisable SystemVerilog and runs in ngspice under
+Icarus through d_cosim.
+
+::
+
+                avdd                          vlow_in (0.75 V)
+                 |                               |
+            [charge gate]              [vlow_filter 100k / 10p]
+                 |                               | vlow
+   dp --[ext gate]--+-- vs                       +--[copy of ext gate]-- vr
+   ci --[int gate]--+    |                                               |
+   [cint_array]          [sense chain x4]                 [ref chain x4]
+                          ^ launch --> [NAND arbiter, vlow] <-- launch ^
+                                             | lost
+   [filtamp_seq] <---- finish ---- [level_shift]
+
+3. Ports
+========
+
+The analog top has the ports below. Controls are at AVDD swing and active
+high.
+
+==========================  =========  ==================================================
+Port                        Direction  Function
+==========================  =========  ==================================================
+avdd, vss                   supply     analog supply 1.08 to 1.32 V, ground
+vlow_in                     input      0.75 V reference from the SoC
+dp                          analog     sense pin, 2 to 5 pF plus at most 0.3 pF of pad
+clk                         input      1.695 MHz clock, launches one race per rising edge
+run                         input      passes ``clk`` to both chains during a count
+chg                         input      charges the selected capacitor to AVDD, clears the capture
+sel_ext, sel_int            input      connects ``dp`` or ``ci`` to the sense rail
+park_ext, park_int          input      parks ``dp`` or ``ci`` at V_low
+pd                          input      power-down, clamps the sense rail to vss
+dbl                         input      double range (first cut, not characterised)
+clr                         input      holds the arbiter capture at "won"
+code0 to code3              input      C_int code, C(code) = 2.0 + 0.5 x code pF
+finish                      output     high once the sense chain lost a race
+==========================  =========  ==================================================
+
+The sequencer has the ports below.
+
+==========================  =========  ==================================================
+Port                        Direction  Function
+==========================  =========  ==================================================
+clk, rst_n                  input      clock, asynchronous reset (active low)
+start                       input      level, held by the firmware until ``busy`` is seen
+code[3:0], range_dbl        input      trim code and range, latched at an accepted start
+finish                      input      from the analog top
+done                        output     high from the end of a conversion to the next start
+busy                        output     high from an accepted start until ``done``
+count_ext[8:0]              output     edges won by ``dp``, held until the next start
+count_int[8:0]              output     edges won by ``ci``, held until the next start
+out_of_range                output     a count reached 511
+==========================  =========  ==================================================
+
+4. Operation
+============
+
+4.1 Conversion
+--------------
+
+``start`` is synchronised by two flip-flops, and a conversion begins on
+each rising edge of the synchronised level that finds the macro powered
+down. A ``start`` held high past ``done`` starts no second conversion. The
+sequencer then runs the steps below, one clock cycle (590 ns) at a time.
+
+==================  ===========  ==============================================
+Step                Cycles       Controls
+==================  ===========  ==============================================
+power-down          until start  pd, park_ext, park_int, clr
+charge ext          34           chg, sel_ext, park_int, clr
+count ext           N_ext + 1    sel_ext, park_int, run
+charge int          34           chg, sel_int, park_ext, clr
+count int           N_int + 1    sel_int, park_ext, run
+==================  ===========  ==============================================
+
+A count stops at the first edge that the sense chain loses, or at 511, which
+sets ``out_of_range``. ``done`` and both counts are then held through
+power-down until the next accepted start.
+
+4.2 Reading and trim
+--------------------
+
+Production trim applies 3.5 pF at 27 C and 1.2 V, picks the code that
+minimises ``|N_ext - N_int|``, and stores the code and the residual offset
+e = C(code) x N_ext / N_int - 3.5 pF. A reading is then
+
+    R = C_trim x N_ext / N_int - C_c,  with  C_trim = (3.5 pF + C_c) x C(code) / (3.5 pF + e)
+
+C_c is the capacitance on the sense rail common to both counts. The
+integrator adds the pad and wiring capacitance on ``dp`` to it. The
+schematic estimate of C_c is 0.20 pF, to be replaced by the extracted
+value once the core is drawn. The reading and the trim search are in
+``py/filtamp/reading.py`` and ``py/filtamp/trim.py``.
+
+4.3 Pad capacitance
+-------------------
+
+At most 0.3 pF of pad and wiring may load ``dp``. It adds to the external
+count, and through the trim to the internal one, so it lengthens the
+conversion. It also raises the untrimmed reading of the top testbench,
+which must stay within 4 to 6 pF. With 0.5 pF that reading was 6.07 pF at
+the fast corner (bcs MIM). Every macro testbench loads ``dp`` with 0.3 pF.

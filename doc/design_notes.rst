@@ -1,0 +1,124 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    Design failures met and their fixes
+.. ---------------------------------------------------------------------------
+
+======================
+Filtamp design notes
+======================
+
+Each note gives a failure met while the first cut was built, its cause and
+its fix. Figures are from the schematic with estimated wiring.
+
+1. Circuits
+===========
+
+1.1 Charge gate PMOS with its bulk on the rail
+----------------------------------------------
+
+The first pin-gate netlist put the bulk of the charge-gate PMOS on ``vs``.
+At fast it drove 185 nA into the rail with the rail at 0.75 V, through the
+forward-biased drain junction. The device now has its drain on ``vs`` and
+its source and bulk on ``avdd``.
+
+1.2 Gate tunnelling of wide array switches
+------------------------------------------
+
+The first array used 10 um PMOS switches and PMOS parks. At typical, code 15
+leaked 0.41 nA from ``ci`` through the gates of the on switches, which the
+external count never sees. The switches are now 0.15 um wide and 2 um long,
+which balances subthreshold leakage of the off switches against tunnelling
+of the on switches, and the parks are a single NMOS.
+
+1.3 Array leakage seen by the internal count only
+--------------------------------------------------
+
+With the switches of 1.2 each group still leaves one off path from ``ci`` to
+V_low during the internal count, about 0.43 nA in all at fast, against the
+0.1 nA budget. The pin gates now hold a copy of one group switch for each of
+the four groups from ``dp`` to V_low, so the external count sees the same
+paths. The leakage bench then reads 0.034 nA at fast and 0.077 nA at
+typical. The rest comes from gate tunnelling of the selected switches, which
+rises with the code and has no twin.
+
+1.4 Pin-gate on-resistance against rail leakage
+-----------------------------------------------
+
+The ext and int gates meet the 4 nA leakage share at fast only with a
+2.4 um PMOS, whose on-resistance at 0.75 V and slow is 7.3 kOhm against the
+5 kOhm budget. On-resistance times off leakage is about 22 kOhm x nA at any
+length in this kit, so both budgets can't hold. Leakage was kept, because it
+sets k, and the reference chain runs behind a copy of the ext gate, so the
+rail droop that the resistance causes is present in both chains.
+
+1.5 Level shifter stuck at slow
+-------------------------------
+
+The first level shifter did not switch at slow, because its 0.3 um stacked
+pull-downs lost to the cross-coupled pull-ups (4 uA of contention). The
+pull-ups are now 0.15/2 um and the pull-downs 0.4 um wide.
+
+1.6 Switched capacitance of the first chain
+-------------------------------------------
+
+The first delay chain switched 33 fF a cycle, mostly gate capacitance of
+its own devices. Shorter PMOS, smaller arbiter input gates and a minimum MIM
+on the inner nodes only brought it to 19.8 fF at typical.
+
+1.7 Chain leakage at fast
+-------------------------
+
+Two-device stacks at minimum size leak 0.54 nA (NMOS) and 0.37 nA (PMOS)
+each at ff, 125 C, and the on gates add about 0.5 nA of tunnelling, so one
+chain leaks 2.7 nA against its 1 nA share. Three-device stacks would add
+gate capacitance past the 20 fF of C_sw. With the pin gates the rail leaks
+6.5 nA at fast against the 5 nA budget. This row is open.
+
+1.8 Bleed of the double-range plates
+------------------------------------
+
+With ``dbl`` low the floating double-range plate follows a high node and
+its off switch discharges it at about 0.5 nA a node. The switch is a stack
+of three NMOS, which brought the chain's fast leakage from 3.08 to 2.71 nA.
+
+2. Simulation
+=============
+
+2.1 Stalls at the start of a clock edge
+---------------------------------------
+
+ngspice stopped with "timestep too small" at the start of a rising clock
+edge in the macro, after a long quiet step, whatever the integration
+method, tolerances, gmin, rshunt or solver. Without the arbiter the same
+deck ran through. Breakpoints 10 ns and 2 ns ahead of every clock edge keep
+the step into the edge short, and the macro decks run through a runner
+that repeats a stalled run whole with a 40 ns and then a 15 ns maximum
+step. Each figure comes from one complete run, and the run folder keeps
+the log of every attempt.
+
+2.2 Comparisons in ngspice control scripts
+------------------------------------------
+
+A ``>`` or ``<`` inside ``let`` or ``if`` is read as a redirection, so the
+benches use ``gt``, ``lt`` and ``le``.
+
+2.3 Empty measurement windows
+-----------------------------
+
+An ngspice ``avg`` whose window runs past the end of the run returns 0 with
+no error. The block benches check the run length and the sign of every
+current before they print a figure.
+
+2.4 Sequencer reset at time zero
+--------------------------------
+
+A ``rst_n`` that starts low gives Icarus no falling edge, so the
+asynchronous reset took effect only at the first clock edge, and every
+output sat at 0 until then. The benches hold ``rst_n`` low across the first
+clock edges.
+
+2.5 Operating point of the macro at -40 C
+------------------------------------------
+
+The operating point of the powered-down macro failed at fast, -40 C. The
+macro decks now ramp both supplies from zero and start the transient with
+``uic``.
