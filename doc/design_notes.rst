@@ -80,6 +80,15 @@ With ``dbl`` low the floating double-range plate follows a high node and
 its off switch discharges it at about 0.5 nA a node. The switch is a stack
 of three NMOS, which brought the chain's fast leakage from 3.08 to 2.71 nA.
 
+1.9 Pad capacitance and the untrimmed reading
+---------------------------------------------
+
+With 0.5 pF of pad on ``dp`` the untrimmed reading of 5.0 pF with the
+3.5 pF code was 6.07 pF at fast, over the 6 pF of the function row, because
+the pad is seen by the external count alone and the bcs MIM makes C_int
+10 % small. The datasheet now allows at most 0.3 pF of pad and wiring, and
+the reading is 5.83 pF at fast.
+
 2. Simulation
 =============
 
@@ -122,3 +131,28 @@ clock edges.
 The operating point of the powered-down macro failed at fast, -40 C. The
 macro decks now ramp both supplies from zero and start the transient with
 ``uic``.
+
+2.6 Stop of the external count at time zero
+-------------------------------------------
+
+The external-count deck stops at the rise of ``sel_int``. The output
+bridges drive vdd/2 until the first clock edge, which at 1.32 V is above a
+0.6 V stop level, so the fast run stopped at once. The stop level is now
+0.9 V, above the highest vdd/2 and below the lowest vdd, and the deck fails
+if it stops before 20 us.
+
+2.7 Leakage deck at the slow corner
+-----------------------------------
+
+The operating point of the twelve macros of the leakage deck did not
+converge at ss, -40 C within twelve minutes, and a start from zero with
+ramped supplies stalled in the ramp at every corner. The deck keeps its
+operating point, the bench is given five minutes, and both leakage rows
+stay open at slow.
+
+2.8 Cold start at slow with 5.0 pF
+----------------------------------
+
+The cold-start deck at slow with 5.0 pF stalled at a clock edge with 100,
+40 and 15 ns maximum steps, so that point has no figure. The other eight
+points read 0 counts between the cold and the warm conversion.

@@ -87,8 +87,10 @@ The findings and their cover are listed below.
      - serious
      - The array alone is sized to 2.0 + 0.5 x code pF, so both counts
        carry the same C_c.
-     - ``cint`` bench (capacitance of codes 0, 3, 4 and 15). The trim row
-       against the model is pending until the model exists.
+     - ``cint`` bench (capacitance of codes 0, 3, 4 and 15: 2.000, 3.505,
+       4.000 and 9.500 pF at typical), run once at each corner outside CI,
+       because no row uses it. The trim row against the model is pending
+       until the model exists.
    * - R8
      - Rail droop behind the gate resistance lifts the crossing voltage in
        the sense chain only.
