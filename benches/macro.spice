@@ -38,7 +38,7 @@ Rcode3 code3_src code3 1k
 Rdbl   dbl_src range_dbl 1k
 Vdbl   dbl_src 0 0
 
-* sensor with its lead, pad on the pin
+* sensor with its wiring, pad on the pin
 Rsensor dp sensor 100
 Csensor sensor 0 {cext}
 Cpad    dp 0 {cpad}
