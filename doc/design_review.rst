@@ -11,7 +11,8 @@ Filtamp design review
 
 The plan was reviewed twice by reading it against the specification. The
 first review worked concrete cases by hand from the kit's models and found
-R1 to R10. The second found C1 to C3. No limit was eased for any finding.
+R1 to R10. The second found C1 to C3. B1 and B2 were found while the first
+cut was built. No limit was eased for any finding.
 The table below gives each failing case, its severity, the fix, and the bench
 or test of this project that covers it. A finding whose bench is not built
 yet says so.
@@ -142,4 +143,24 @@ The findings and their cover are listed below.
        conversion per rising edge. ``done`` and both counts are held
        through power-down until the next accepted start.
      - Sequencer testbench (tests/seq): a start held past ``done`` gives
-       one conversion, and a short pulse is caught or refused as specified.
+       one conversion, a start one clock period long placed between two
+       edges gives one conversion, and a start while busy is ignored.
+   * - B1
+     - The 5 nA rail leakage budget does not fit the k floor. With C_sw of
+       20 fF, 1.08 V and 5 nA over a 590 ns period, k = ln((21.6 + 2.95) /
+       (15 + 2.95)) / 20 fF = 15.7 counts/pF, under the 16 that the
+       sensitivity limit needs.
+     - serious
+     - None yet. The rail leaks 6.5 nA at fast (1.32 V), so the leakage
+       must come down well under the budget at 125 C and low supply.
+     - ``sensitivity`` at the crossing ff, 125 C, 1.08 V, not run yet;
+       ``rail_leakage`` is open.
+   * - B2
+     - ``finish`` is sampled by the sequencer without a synchroniser. It
+       comes from the same clock, so this holds only while the arbiter
+       resolves within one period; a tie takes about 290 ns.
+     - minor
+     - None; the capture holds the decision from the completion strobe to
+       the next race.
+     - ``arbiter`` bench, capture margin of 287 ns or more at every corner.
+       A tie at the arbiter has not been simulated.
