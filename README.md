@@ -25,7 +25,8 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below comes from the schematic with estimated wiring (no layout
 is drawn yet), from one whole run of `signoff run signoff/filtamp.toml` on
-2026-12-23 (the run that the open items quote). No figure comes from the
+2026-12-23 (the run that the open items quote). `.ci/run` in a clean clone
+repeated that run with the same figures, in 52 minutes on 8 cores. No figure comes from the
 model, which is not built yet. The worst figure over the corners and points
 of each row is given, with where it occurs.
 
