@@ -4,14 +4,20 @@ Filtamp leakage: sense rail held, ext and int count settings, codes 0, 3 and 15
 * ---------------------------------------------------------------------------
 .include ../spice/filtamp_analog.spice
 
+.param code=0 rail_high=1
+
 * one macro in a count setting, launch idle
 .subckt leakage_point avdd vlow_in sel_ext sel_int park_ext park_int code0 code1 code2 code3
 Rsensor dp sensor 100
 Csensor sensor 0 5p
-Cpad    dp 0 0.5p
+Cpad    dp 0 0.3p
 Xanalog avdd 0 vlow_in dp 0 0 0 sel_ext sel_int park_ext park_int 0 0 0 code0 code1 code2 code3 finish filtamp_analog
 Cfinish finish 0 2f
 .ends leakage_point
+
+* ---------------------------------------------------------------------------
+* Supplies and controls
+* ---------------------------------------------------------------------------
 
 Vavdd avdd_src 0 {vdd}
 Ravdd avdd_src avdd 2
@@ -20,51 +26,45 @@ Rvlow vlow_src vlow_in 1k
 Vhigh high_src 0 {vdd}
 Rhigh high_src high 1k
 
-* ext setting (sel_ext, park_int) and int setting (sel_int, park_ext)
-Xeh0  avdd vlow_in high 0 0 high 0 0 0 0 leakage_point
-Xih0  avdd vlow_in 0 high high 0 0 0 0 0 leakage_point
-Xel0  avdd vlow_in high 0 0 high 0 0 0 0 leakage_point
-Xil0  avdd vlow_in 0 high high 0 0 0 0 0 leakage_point
-Xeh3  avdd vlow_in high 0 0 high high high 0 0 leakage_point
-Xih3  avdd vlow_in 0 high high 0 high high 0 0 leakage_point
-Xel3  avdd vlow_in high 0 0 high high high 0 0 leakage_point
-Xil3  avdd vlow_in 0 high high 0 high high 0 0 leakage_point
-Xeh15 avdd vlow_in high 0 0 high high high high high leakage_point
-Xih15 avdd vlow_in 0 high high 0 high high high high leakage_point
-Xel15 avdd vlow_in high 0 0 high high high high high leakage_point
-Xil15 avdd vlow_in 0 high high 0 high high high high leakage_point
+Vcode0 code0_src 0 {vdd * (code - 2 * floor(code / 2))}
+Vcode1 code1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vcode2 code2_src 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vcode3 code3_src 0 {vdd * floor(code / 8)}
+Rcode0 code0_src code0 1k
+Rcode1 code1_src code1 1k
+Rcode2 code2_src code2 1k
+Rcode3 code3_src code3 1k
 
-* rail held at the supply and at 0.75 V
-Veh0  xeh0.xanalog.xcore.vs  0 {vdd}
-Vih0  xih0.xanalog.xcore.vs  0 {vdd}
-Vel0  xel0.xanalog.xcore.vs  0 0.75
-Vil0  xil0.xanalog.xcore.vs  0 0.75
-Veh3  xeh3.xanalog.xcore.vs  0 {vdd}
-Vih3  xih3.xanalog.xcore.vs  0 {vdd}
-Vel3  xel3.xanalog.xcore.vs  0 0.75
-Vil3  xil3.xanalog.xcore.vs  0 0.75
-Veh15 xeh15.xanalog.xcore.vs 0 {vdd}
-Vih15 xih15.xanalog.xcore.vs 0 {vdd}
-Vel15 xel15.xanalog.xcore.vs 0 0.75
-Vil15 xil15.xanalog.xcore.vs 0 0.75
+* rail held at the supply or at 0.75 V
+Vrail rail 0 {rail_high * vdd + (1 - rail_high) * 0.75}
 
-.save i(veh0) i(vih0) i(vel0) i(vil0) i(veh3) i(vih3) i(vel3) i(vil3) i(veh15) i(vih15) i(vel15) i(vil15)
+* ---------------------------------------------------------------------------
+* Ext setting (sel_ext, park_int) and int setting (sel_int, park_ext)
+* ---------------------------------------------------------------------------
+* Twelve macros in one netlist gave no operating point at ss, -40 C, so each
+* run solves one pair, at the code and rail level that the rows give.
+
+Xext avdd vlow_in high 0 0 high code0 code1 code2 code3 leakage_point
+Xint avdd vlow_in 0 high high 0 code0 code1 code2 code3 leakage_point
+Vext rail xext.xanalog.xcore.vs 0
+Vint rail xint.xanalog.xcore.vs 0
+
+.save i(vext) i(vint)
 
 .control
-tran 20n 6u 0 100n
-let rail_leak_na = 0
-let one_count_leak_na = 0
-foreach point h0 l0 h3 l3 h15 l15
-  meas tran ext_na avg i(ve$point) from=4u to=6u
-  meas tran int_na avg i(vi$point) from=4u to=6u
-  let ext_na = -ext_na * 1e9
-  let int_na = -int_na * 1e9
-  let difference = abs(ext_na - int_na)
-  echo "point $point: ext $&ext_na nA, int $&int_na nA"
-  let rail_leak_na = (abs(ext_na) gt rail_leak_na) * abs(ext_na) + (abs(ext_na) le rail_leak_na) * rail_leak_na
-  let rail_leak_na = (abs(int_na) gt rail_leak_na) * abs(int_na) + (abs(int_na) le rail_leak_na) * rail_leak_na
-  let one_count_leak_na = (difference gt one_count_leak_na) * difference + (difference le one_count_leak_na) * one_count_leak_na
-end
-print rail_leak_na one_count_leak_na
+* At ss, -40 C no operating point was found from scratch, so the solution
+* is followed down a DC sweep of temperature from 60 C to the corner's.
+let temp_step = ($temp - 60) / 10
+dc temp 60 $temp $&temp_step
+let last = length(i(vext)) - 1
+let ext_leak = i(vext)[last]
+let int_leak = i(vint)[last]
+echo "$temp C: ext $&ext_leak A, int $&int_leak A"
+let rail_leak_na = abs(ext_leak) * 1e9
+print rail_leak_na
+let rail_leak_na = abs(int_leak) * 1e9
+print rail_leak_na
+let one_count_leak_na = abs(ext_leak - int_leak) * 1e9
+print one_count_leak_na
 .endc
 .end

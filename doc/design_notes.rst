@@ -92,17 +92,31 @@ the reading is 5.83 pF at fast.
 2. Simulation
 =============
 
-2.1 Stalls at the start of a clock edge
----------------------------------------
+2.1 Stalls after a near-tie in the arbiter
+------------------------------------------
 
-ngspice stopped with "timestep too small" at the start of a rising clock
-edge in the macro, after a long quiet step, whatever the integration
-method, tolerances, gmin, rshunt or solver. Without the arbiter the same
-deck ran through. Breakpoints 10 ns and 2 ns ahead of every clock edge keep
-the step into the edge short, and the macro decks run through a runner
-that repeats a stalled run whole with a 40 ns and then a 15 ns maximum
-step. Each figure comes from one complete run, and the run folder keeps
-the log of every attempt.
+ngspice stopped with "timestep too small" in macro decks at ss, -40 C,
+for example 79.5 us into the slow top run, about 30 ns after the launch
+that ends the external count, and in the cold start at slow with 5.0 pF.
+At that launch the two chain outputs rise within a few picoseconds of each
+other, and the mutex resolves slowly from about 0.45 V on both sides, on
+subthreshold currents of the 0.75 V arbiter at -40 C. A deck that saved
+every node from 79.0 us showed nothing else moving. The stall came at the
+same time point with gmin at 1e-15 and with itl4 at 100, within 10 ns of
+it with the trapezoidal method and with a 1 TOhm rshunt, and at 0.15 us
+with reltol at 1e-3. It moved with
+abstol: 1 pA and 0.1 pA stalled there, 10 fA passed it and stalled at the
+int count's own near-tie (140.8 us), and 1 fA and 0.1 fA ran both counts
+through. The default absolute tolerance of 1 pA is thus as large as the
+currents that decide the race, and the macro decks now set
+``abstol=1e-15`` in ``benches/macro.spice``. The slow top run then reads
+94 and 69 counts, as it did with the shorter steps, and a typical
+conversion gives the same counts and time with either tolerance. The
+runner that repeated a stalled deck with shorter steps is gone, and top,
+coldstart and standby are plain decks.
+
+The PWL clock still carries breakpoints 10 ns and 2 ns ahead of every
+edge, which keep the step short into each launch.
 
 2.2 Comparisons in ngspice control scripts
 ------------------------------------------
@@ -144,15 +158,28 @@ if it stops before 20 us.
 2.7 Leakage deck at the slow corner
 -----------------------------------
 
-The operating point of the twelve macros of the leakage deck did not
-converge at ss, -40 C within twelve minutes, and a start from zero with
-ramped supplies stalled in the ramp at every corner. The deck keeps its
-operating point, the bench is given five minutes, and both leakage rows
-stay open at slow.
+The operating point of the twelve macros of the first leakage deck did
+not converge at ss, -40 C. One pair of macros (ext and int setting) a run
+converged with the rail at the supply, but with the rail at 0.75 V it
+failed at codes 0 and 15. Gmin and source stepping ended in NaN on every
+node. A copy without the double-range plates, whose nodes have no DC path
+with ``dbl`` low, converged there, and so did a copy without the arbiter,
+whose capture holds a latch loop. Held plates, nodesets on the latches, a
+clear held high, KLU,
+larger iteration limits, a DC sweep of the rail and a ramped rail all
+failed at one point or another, or left a settling tail of tens of
+microseconds at code 15. A 10 TOhm rshunt converged at slow but failed at
+typical, and a 1 TOhm one added up to 20 pA to the figures.
+
+Each run now solves one pair at the code and rail level that the row gives
+(six runs a corner), and follows the operating point down a DC sweep of
+temperature from 60 C to the corner's, where it converged at every point
+of every corner. At typical and fast the figures agree with a direct
+operating point within 0.2 %.
 
 2.8 Cold start at slow with 5.0 pF
 ----------------------------------
 
-The cold-start deck at slow with 5.0 pF stalled at a clock edge with 100,
-40 and 15 ns maximum steps, so that point has no figure. The other eight
-points read 0 counts between the cold and the warm conversion.
+The cold-start deck at slow with 5.0 pF stalled in every attempt of the
+first runner. It is the near-tie of note 2.1, met four times in this
+deck, and it runs through with the tolerance of that note.

@@ -64,21 +64,6 @@ def test_deck_carries_code_and_capacitor(tmp_path):
     assert "$ROOT" not in text
 
 
-def test_max_step_is_replaced():
-    text = "x\ntran 50n 290u 0 100n uic\nprint a\n"
-    assert conversion.with_max_step(text, 40) == "x\ntran 50n 290u 0 40n uic\nprint a\n"
-
-
-def test_max_step_needs_a_transient():
-    with pytest.raises(ValueError):
-        conversion.with_max_step("x\nop\n", 40)
-
-
-def test_figure_lines():
-    log = "Circuit: x\ncount_ext = 1.31e+02\nNo. of Data Rows : 3\nt_done              =  1.6e-04\nbad = \n"
-    assert conversion.figure_lines(log) == ["count_ext = 1.31e+02", "t_done              =  1.6e-04"]
-
-
 def test_inline_reads_includes_and_drops_comments(tmp_path):
     (tmp_path / "inner.spice").write_text("* note\nR1 a b 1k\n.end\n")
     (tmp_path / "outer.sp").write_text("V1 a 0 1\n.include inner.spice\n")

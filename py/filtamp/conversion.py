@@ -13,10 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "conversion.spice"
 EXT_BENCH = ROOT / "benches" / "ext_count.spice"
 SEQUENCER = "$ROOT/build/seq/filtamp_seq.vvp"
-MAX_STEPS_NS = (100, 40, 15)
 FIGURES = ("count_ext", "count_int", "code_out", "conversion_us", "supply_ua")
-_TRAN = re.compile(r"(?im)^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)")
-_STALLED = re.compile(r"(?i)timestep too small")
 _LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
 _FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|meas\w*\s.*failed!.*)$")
 
@@ -108,26 +105,8 @@ def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, titl
     return "\n".join(lines + [".end", ""])
 
 
-def with_max_step(text, step_ns):
-    """The deck with the maximum step of every transient set to step_ns."""
-    changed, count = _TRAN.subn(lambda match: f"{match[1]}{step_ns}n", text)
-    if not count:
-        raise ValueError("the deck has no transient with a maximum step")
-    return changed
-
-
-def figure_lines(text):
-    """Every 'name = number' line of a log, as ngspice printed it."""
-    return [line.strip() for line in text.splitlines() if _LINE.match(line)]
-
-
-def run(folder, text, name="conversion", minutes=20, figures=None, say=print):
-    """Run one deck in its own folder with the sequencer image linked beside it.
-
-    ngspice can stop with 'timestep too small' at the start of a clock edge.
-    Such a run is repeated whole with a shorter maximum step, at most twice;
-    any other failure ends the run.
-    """
+def run(folder, text, name="conversion", minutes=20, figures=None):
+    """Run one deck in its own folder with the sequencer image linked beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = ROOT / "build" / "seq" / "filtamp_seq.vvp"
@@ -136,22 +115,11 @@ def run(folder, text, name="conversion", minutes=20, figures=None, say=print):
     link = folder / "filtamp_seq.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(image)
-    for attempt, step in enumerate(MAX_STEPS_NS):
-        deck_name = name if attempt == 0 else f"{name}_step{step}n"
-        (folder / f"{deck_name}.sp").write_text(text if attempt == 0 else with_max_step(text, step))
-        done = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
-        log = done.stdout + done.stderr
-        (folder / f"{deck_name}.log").write_text(log)
-        if _STALLED.search(log) and attempt + 1 < len(MAX_STEPS_NS):
-            say(f"{deck_name}: ngspice stalled at an edge; rerun whole with a "
-                f"{MAX_STEPS_NS[attempt + 1]} ns maximum step", flush=True)
-            continue
-        break
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
     if done.returncode:
-        raise RuntimeError(f"ngspice exited {done.returncode}; see {folder / (deck_name + '.log')}")
-    if figures == ():
-        if bad := _FAILURE.search(log):
-            raise RuntimeError(f"ngspice failed: {bad[0].strip()[:160]}")
-        return log
+        raise RuntimeError(f"ngspice exited {done.returncode}; see {folder / (name + '.log')}")
     return parse_figures(log, figures) if figures else parse_log(log)
