@@ -109,9 +109,11 @@ abstol: 1 pA and 0.1 pA stalled there, 10 fA passed it and stalled at the
 int count's own near-tie (140.8 us), and 1 fA and 0.1 fA ran both counts
 through. The default absolute tolerance of 1 pA is thus as large as the
 currents that decide the race, and the macro decks now set
-``abstol=1e-15`` in ``benches/macro.spice``. The slow top run then reads
-94 and 69 counts, as it did with the shorter steps, and a typical
-conversion gives the same counts and time with either tolerance. The
+``abstol=1e-15`` in ``benches/macro.spice``. These were hand runs of the
+top deck outside sign-off. In the sign-off run of commit 83e3a4a the slow
+top run reads 94 and 69 counts, as it did with the shorter steps, and
+hand runs of a typical conversion gave the same counts and time with
+either tolerance at about the same CPU time. The
 runner that repeated a stalled deck with shorter steps is gone, and top,
 coldstart and standby are plain decks.
 
@@ -174,7 +176,8 @@ typical, and a 1 TOhm one added up to 20 pA to the figures.
 Each run now solves one pair at the code and rail level that the row gives
 (six runs a corner), and follows the operating point down a DC sweep of
 temperature from 60 C to the corner's, where it converged at every point
-of every corner. At typical and fast the figures agree with a direct
+of every corner in hand runs and in the sign-off run of commit 83e3a4a.
+At typical and fast the figures of the hand runs agree with a direct
 operating point within 0.2 %.
 
 2.8 Cold start at slow with 5.0 pF

@@ -24,11 +24,11 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from the schematic with estimated wiring (no layout
-is drawn yet), from one whole run of `signoff run signoff/filtamp.toml` on
-2026-12-23 (the run that the open items quote). `.ci/run` in a clean clone
-repeated that run with the same figures, in 52 minutes on 8 cores. No figure comes from the
-model, which is not built yet. The worst figure over the corners and points
-of each row is given, with where it occurs.
+is drawn yet), from the `signoff run signoff/filtamp.toml` inside `.ci/run`
+in a clean clone of commit 83e3a4a. That run took 38 minutes (2293 s) on
+8 cores, over the 30-minute aim. No figure comes from the model, which is
+not built yet. The worst figure over the corners and points of each row is
+given, with where it occurs.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -38,11 +38,11 @@ of each row is given, with where it occurs.
 | error_after_trim | within 250 fF | -68 fF (range -68 to +49) | fast, 1.32 V, 2.0 pF | met, stretch 125 fF met too |
 | conversion_time, 5.0 pF | 220 us or less | 160.8 us | fast | met |
 | conversion_time_cold_high (project) | 220 us or less | 188.0 us | slow, -40 C, 1.32 V | met |
-| cold_start | 1 count or less | 0 counts at 8 of 9 points | slow 5.0 pF not measured | open |
+| cold_start | 1 count or less | 0 counts | every corner, 2.0, 3.5 and 5.0 pF | met |
 | supply_current | 0.25 uA or less | 0.142 uA | typ | met |
 | standby_current | 500 nA or less | 82.7 nA | fast, 125 C | met, stretch 100 nA met too |
-| rail_leakage (project) | 5 nA or less | 6.51 nA | fast; slow not measured | open |
-| one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ; slow not measured | open |
+| rail_leakage (project) | 5 nA or less | 6.51 nA | fast, code 0, rail at 1.32 V | open |
+| one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ, code 15, rail at 1.2 V | met |
 | capture_margin (project) | 1 ns or more | 287 ns | slow | met |
 | chain_k (project) | 16 to 29.8 counts/pF | 19.2 to 25.8 | slow, fast | met |
 | model_agreement, trim_code, mismatch, logic and flow rows | | not built | | open |
