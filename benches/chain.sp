@@ -1,124 +1,168 @@
-Delay chain charge, leakage and delay
+Filtamp chain: charge per cycle, rail leakage and counts per pF
 * ---------------------------------------------------------------------------
-* chain.sp    Delay chain charge, leakage and delay
+* chain.sp    Charge per cycle and counts per pF
 * ---------------------------------------------------------------------------
-
+.include ../spice/filtamp_core.spice
 .include ../spice/delay_chain.spice
 .include ../spice/arbiter.spice
+.include ../spice/pin_gates.spice
+.include ../spice/vlow_filter.spice
+
+* The arbiter resolves its races on currents far under the default 1 pA
+* absolute tolerance.
+.option abstol=1e-15
+
+.param period=590n tclk=0.3u
 
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-* Each rail has its own source so that the charge and leakage of one chain
-* can be read from one source current.
 
-vavdd  avdd_s  0  {vdd}
-ravdd  avdd_s  avdd  10
-cavdd  avdd    0     1p
-vlow   vlow_s  0  {vlow}
-rlow   vlow_s  vlow  10
-vref   vref_s  0  {vlow}
-rref   vref_s  vr    10
+Vavdd avdd_src 0 {vdd}
+Ravdd avdd_src avdd 2
+Cavdd avdd 0 10p
+Vvlow vlow_src 0 {vlow}
+Rvlow vlow_src vlow_in 1k
 
-vhigh  high_s  0  {vdd}
-rhigh  high_s  vs_high  10
-vlowr  lowr_s  0  0.75
-rlowr  lowr_s  vs_low   10
-vdblr  dblr_s  0  {vdd}
-rdblr  dblr_s  vs_dbl   10
-
-* ---------------------------------------------------------------------------
-* Controls
-* ---------------------------------------------------------------------------
-
-vdblon  dblon_s  0  {vdd}
-rdblon  dblon_s  dbl_on  1k
-vdbloff dbloff_s 0  0
-rdbloff dbloff_s dbl_off 1k
-vclr    clr_s    0  0
-rclr    clr_s    clr     1k
-
-* Launch, six cycles, then idle low until 8 us and idle high after
-vlaunch launch_s 0 pwl(
-+     0n {vdd}
-+  999.5n {vdd}  1000.5n 0  1294.5n 0  1295.5n {vdd}
-+ 1589.5n {vdd}  1590.5n 0  1884.5n 0  1885.5n {vdd}
-+ 2179.5n {vdd}  2180.5n 0  2474.5n 0  2475.5n {vdd}
-+ 2769.5n {vdd}  2770.5n 0  3064.5n 0  3065.5n {vdd}
-+ 3359.5n {vdd}  3360.5n 0  3654.5n 0  3655.5n {vdd}
-+ 3949.5n {vdd}  3950.5n 0  4244.5n 0  4245.5n {vdd}
-+ 7999.5n {vdd}  8000.5n 0 )
-rlaunch launch_s launch_b 1k
+* The pin is held at each rail level, and the rail follows through the ext
+* gate as in the external count. Each source then supplies exactly what the
+* sensor loses in a cycle, chain, pin gates and leakage together. The lower
+* level sits 30 mV above V_low, because at V_low itself every launch is a
+* near-tie, whose slow resolution stopped the run with "timestep too small".
+Vhigh high_src 0 {vdd}
+Rhigh high_src dp_high 100
+Vend  end_src  0 {vlow + 0.03}
+Rend  end_src  dp_end  100
+Vdbl  dbl_src  0 {vdd}
+Rdbl  dbl_src  dp_dbl  100
 
 * ---------------------------------------------------------------------------
-* Launch inverters
+* Controls, external count
 * ---------------------------------------------------------------------------
 
-XPL1 in_high launch_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNL1 in_high launch_b 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPL2 in_low  launch_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNL2 in_low  launch_b 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPL3 in_dbl  launch_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNL3 in_dbl  launch_b 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPL4 in_ref  launch_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNL4 in_ref  launch_b 0    0    sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Von    on_src  0 {vdd}
+Ron    on_src  on  1k
+Voff   off_src 0 0
+Roff   off_src off 1k
+Vclr   clr_src 0 pwl(0 {vdd} {tclk-100n} {vdd} {tclk-98n} 0)
+Rclr   clr_src clr 1k
+
+* Breakpoints 10 ns and 2 ns ahead of each edge keep the step short into it
+Vclk   clk_src 0 pwl(0 0 {tclk-10n} 0 {tclk-2n} 0 {tclk} 0 {tclk+1n} {vdd}
++ {tclk+period/2-10n} {vdd} {tclk+period/2-2n} {vdd} {tclk+period/2} {vdd} {tclk+period/2+1n} 0
++ {tclk+period-10n} 0 {tclk+period-2n} 0 {tclk+period} 0) r={tclk}
+Rclk   clk_src clk 200
 
 * ---------------------------------------------------------------------------
-* Chains under test and arbiter loads
+* Cores at the start and end of a count, and in the double range
 * ---------------------------------------------------------------------------
 
-Xhigh in_high out_high vs_high 0 dbl_off delay_chain
-Xlow  in_low  out_low  vs_low  0 dbl_off delay_chain
-Xdbl  in_dbl  out_dbl  vs_dbl  0 dbl_on  delay_chain
-Xref  in_ref  out_ref  vr      0 dbl_off delay_chain
+Xfhigh vlow_in vlow_high 0 vlow_filter
+Xhigh avdd vlow_high 0 dp_high ci_high clk on off on off off on off off clr lost_high filtamp_core
+Xfend  vlow_in vlow_end  0 vlow_filter
+Xend  avdd vlow_end  0 dp_end  ci_end  clk on off on off off on off off clr lost_end  filtamp_core
+Xfdbl  vlow_in vlow_dbl  0 vlow_filter
+Xdbl  avdd vlow_dbl  0 dp_dbl  ci_dbl  clk on off on off off on off on  clr lost_dbl  filtamp_core
 
-Xarb_high out_high out_ref lost_high vlow 0 clr arbiter
-Xarb_low  out_low  out_ref lost_low  vlow 0 clr arbiter
-Xarb_dbl  out_dbl  out_ref lost_dbl  vlow 0 clr arbiter
+* With dbl low the double-range plates float, and the operating point at
+* -40 C needs a start for them.
+.nodeset v(xhigh.xsense.x1)=0 v(xhigh.xsense.s11)=0 v(xhigh.xsense.s12)=0 v(xhigh.xsense.x2)=0 v(xhigh.xsense.s21)=0 v(xhigh.xsense.s22)=0 v(xhigh.xsense.x3)=0 v(xhigh.xsense.s31)=0 v(xhigh.xsense.s32)=0 v(xhigh.xsense.x4)=0 v(xhigh.xsense.s41)=0 v(xhigh.xsense.s42)=0
+.nodeset v(xhigh.xref.x1)=0 v(xhigh.xref.s11)=0 v(xhigh.xref.s12)=0 v(xhigh.xref.x2)=0 v(xhigh.xref.s21)=0 v(xhigh.xref.s22)=0 v(xhigh.xref.x3)=0 v(xhigh.xref.s31)=0 v(xhigh.xref.s32)=0 v(xhigh.xref.x4)=0 v(xhigh.xref.s41)=0 v(xhigh.xref.s42)=0
+.nodeset v(xend.xsense.x1)=0 v(xend.xsense.s11)=0 v(xend.xsense.s12)=0 v(xend.xsense.x2)=0 v(xend.xsense.s21)=0 v(xend.xsense.s22)=0 v(xend.xsense.x3)=0 v(xend.xsense.s31)=0 v(xend.xsense.s32)=0 v(xend.xsense.x4)=0 v(xend.xsense.s41)=0 v(xend.xsense.s42)=0
+.nodeset v(xend.xref.x1)=0 v(xend.xref.s11)=0 v(xend.xref.s12)=0 v(xend.xref.x2)=0 v(xend.xref.s21)=0 v(xend.xref.s22)=0 v(xend.xref.x3)=0 v(xend.xref.s31)=0 v(xend.xref.s32)=0 v(xend.xref.x4)=0 v(xend.xref.s41)=0 v(xend.xref.s42)=0
+.nodeset v(xdbl.xsense.x1)=0 v(xdbl.xsense.s11)=0 v(xdbl.xsense.s12)=0 v(xdbl.xsense.x2)=0 v(xdbl.xsense.s21)=0 v(xdbl.xsense.s22)=0 v(xdbl.xsense.x3)=0 v(xdbl.xsense.s31)=0 v(xdbl.xsense.s32)=0 v(xdbl.xsense.x4)=0 v(xdbl.xsense.s41)=0 v(xdbl.xsense.s42)=0
+.nodeset v(xdbl.xref.x1)=0 v(xdbl.xref.s11)=0 v(xdbl.xref.s12)=0 v(xdbl.xref.x2)=0 v(xdbl.xref.s21)=0 v(xdbl.xref.s22)=0 v(xdbl.xref.x3)=0 v(xdbl.xref.s31)=0 v(xdbl.xref.s32)=0 v(xdbl.xref.x4)=0 v(xdbl.xref.s41)=0 v(xdbl.xref.s42)=0
 
-.save i(vhigh) i(vlowr) i(vdblr) v(in_low) v(out_low) v(in_high) v(out_high) v(high_s) v(lowr_s)
-.tran 50n 12u 0 100n
+.save i(Vhigh) i(Vend) i(Vdbl) v(high_src) v(end_src) v(vlow_end)
+.save v(xhigh.launch_s) v(xhigh.out_s) v(xend.launch_s) v(xend.out_s)
+.tran 50n 5.8u 0 100n
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-* Charge is integrated over four whole cycles after the first, starting 50 ns
-* before a launch, so it includes the rail leakage over those cycles. Idle
-* current is read 3 us after the last edge, while the double-range plates
-* still bleed, because a count sees the same bleed.
+* Charge is taken over three whole cycles from 50 ns ahead of the seventh
+* launch, once the V_low filter has taken up most of its droop. Leakage is
+* read late in each half period and averaged over both halves.
 
 .control
 run
 
-* a run cut short by a convergence failure prints no figures
-let t_last = time[length(time)-1]
-if t_last lt 11.9e-6
+let t_last = time[length(time) - 1]
+if t_last lt 5.7e-6
+  echo "error: the run ended early"
   quit 1
 end
 
-meas tran v_high find v(high_s) at=1000n
-meas tran v_low  find v(lowr_s) at=1000n
-meas tran q_high integ i(vhigh) from=1540n to=3900n
-meas tran q_low  integ i(vlowr) from=1540n to=3900n
-meas tran q_dbl  integ i(vdblr) from=1540n to=3900n
-meas tran i_idle_low  avg i(vhigh) from=7000n  to=7950n
-meas tran i_idle_high avg i(vhigh) from=11000n to=11950n
-
-let half_high = v_high/2
-let half_low  = v_low/2
-meas tran t_low  trig v(in_low)  val=$&half_high rise=2 targ v(out_low)  val=$&half_low  rise=2
-meas tran t_high trig v(in_high) val=$&half_high rise=2 targ v(out_high) val=$&half_high rise=2
-
-let csw_ff       = -q_high/4/v_high*1e15
-let csw_vlow_ff  = -q_low/4/v_low*1e15
-let csw_dbl_ff   = -q_dbl/4/v_high*1e15
-let leak_na      = -i_idle_low*1e9
-if i_idle_high lt i_idle_low
-  let leak_na    = -i_idle_high*1e9
+let t_cycle = 590e-9
+let t_from  = 0.3e-6 + 6 * t_cycle - 50e-9
+let t_to    = t_from + 3 * t_cycle
+let t_hi1   = t_from + 150e-9
+let t_hi2   = t_from + 340e-9
+let t_lo1   = t_from + 445e-9
+let t_lo2   = t_from + 635e-9
+* A failed measure keeps the value it had, so each one starts from a value
+* that the checks below refuse.
+foreach name q_high q_end q_dbl q_high_up q_high_dn q_end_up q_end_dn v_ref v_start v_stop t_start t_stop
+  let $name = 1
 end
-let k_per_pf     = ln(v_high/v_low)/(csw_ff*1e-3)
-let delay_ns     = t_low*1e9
-let delay_vdd_ns = t_high*1e9
-print csw_ff csw_vlow_ff csw_dbl_ff k_per_pf leak_na delay_ns delay_vdd_ns
+meas tran q_high    integ i(Vhigh) from=$&t_from to=$&t_to
+meas tran q_end     integ i(Vend)  from=$&t_from to=$&t_to
+meas tran q_dbl     integ i(Vdbl)  from=$&t_from to=$&t_to
+meas tran q_high_up integ i(Vhigh) from=$&t_hi1  to=$&t_hi2
+meas tran q_high_dn integ i(Vhigh) from=$&t_lo1  to=$&t_lo2
+meas tran q_end_up  integ i(Vend)  from=$&t_hi1  to=$&t_hi2
+meas tran q_end_dn  integ i(Vend)  from=$&t_lo1  to=$&t_lo2
+meas tran v_ref     avg   v(vlow_end) from=$&t_from to=$&t_to
+meas tran v_start   find  v(high_src) at=$&t_from
+meas tran v_stop    find  v(end_src)  at=$&t_from
+
+* launch to chain output at the supply and at V_low, seventh edge
+let half_start = v_start / 2
+let half_stop  = v_stop / 2
+meas tran t_start trig v(xhigh.launch_s) val=$&half_start rise=7 targ v(xhigh.out_s) val=$&half_start rise=7
+meas tran t_stop  trig v(xend.launch_s)  val=$&half_start rise=7 targ v(xend.out_s)  val=$&half_stop  rise=7
+
+let bad = (q_high ge 0) + (q_end ge 0) + (q_dbl ge 0) + (q_high ge q_end) + (q_dbl ge q_high)
+let bad = bad + (abs(q_high_up) ge 1e-13) + (abs(q_high_dn) ge 1e-13)
+let bad = bad + (abs(q_end_up) ge 1e-13) + (abs(q_end_dn) ge 1e-13)
+let bad = bad + (t_start le 0) + (t_stop le t_start) + (t_stop ge 100e-9)
+let bad = bad + (v_ref ge v_stop) + (v_ref le 0.5 * v_stop) + (v_stop ge v_start)
+if bad gt 0
+  echo "error: a measurement is missing or out of range"
+  quit 1
+end
+
+* charge per cycle at the start and end of a count, leakage included
+let q_start = -q_high / 3
+let q_stop  = -q_end / 3
+let leak    = -(q_high_up + q_high_dn) / 380e-9
+let leak_stop = -(q_end_up + q_end_dn) / 380e-9
+
+* The count runs until the rail meets the mean V_low behind the reference
+* chain. The charge per cycle, leakage included, is taken as linear in the
+* rail voltage through the two levels, which integrates to a logarithm.
+let slope    = (q_start - q_stop) / (v_start - v_stop)
+let q_ref    = q_stop - slope * (v_stop - v_ref)
+if q_ref le 0
+  echo "error: no charge per cycle left at V_low"
+  quit 1
+end
+let k_per_pf = ln(q_start / q_ref) / slope * 1e-12
+
+let csw_ff       = (q_start - leak * t_cycle) / v_start * 1e15
+let csw_vlow_ff  = (q_stop - leak_stop * t_cycle) / v_stop * 1e15
+let csw_dbl_ff   = (-q_dbl / 3 - leak * t_cycle) / v_start * 1e15
+let leak_na      = leak * 1e9
+let vend_mv      = v_ref * 1e3
+let delay_ns     = t_stop * 1e9
+let delay_vdd_ns = t_start * 1e9
+echo "csw_ff = $&csw_ff"
+echo "csw_vlow_ff = $&csw_vlow_ff"
+echo "csw_dbl_ff = $&csw_dbl_ff"
+echo "leak_na = $&leak_na"
+echo "vend_mv = $&vend_mv"
+echo "k_per_pf = $&k_per_pf"
+echo "delay_ns = $&delay_ns"
+echo "delay_vdd_ns = $&delay_vdd_ns"
 .endc
 .end

@@ -3,18 +3,51 @@ Filtamp cold start: first reading after power-down against a warm one
 * coldstart.sp    Cold and warm conversions back to back
 * ---------------------------------------------------------------------------
 .include macro.spice
-.param cext=5.0p code0=1 code1=1 code2=0 code3=0 tagain=260u
+.param cext=5.0p code0=1 code1=1 code2=0 code3=0
 
 * both pins drained during a long power-down
 .ic v(dp)=0 v(sensor)=0 v(xanalog.ci)=0
 
-.save v(done) v(ce0) v(ce1) v(ce2) v(ce3) v(ce4) v(ce5) v(ce6) v(ce7) v(ce8)
+.save v(done) v(rst_n) v(ce0) v(ce1) v(ce2) v(ce3) v(ce4) v(ce5) v(ce6) v(ce7) v(ce8)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
 
+* ---------------------------------------------------------------------------
+* Cold conversion, then a warm one
+* ---------------------------------------------------------------------------
+* The warm conversion is started 2 us after the cold one ends. Each reading
+* is taken 1 us after its done.
+
 .control
-tran 50n 540u 0 100n uic
-meas tran t_cold when v(done)=0.5 rise=1
-meas tran t_warm when v(done)=0.5 rise=2
+stop when v(done) > 0.9
+tran 50n 600u 0 100n uic
+let supply = v(rst_n)[length(time) - 1]
+let t_cold = time[length(time) - 1]
+delete all
+let t_raise = t_cold + 2u
+stop when time > $&t_raise
+resume
+delete all
+alter vstart_step dc = $&supply
+let t_drop = t_raise + 5u
+stop when time > $&t_drop
+resume
+delete all
+alter vstart_step dc = 0
+stop when v(done) < 0.3
+resume
+delete all
+stop when v(done) > 0.9
+resume
+delete all
+let t_warm = time[length(time) - 1]
+let t_end = t_warm + 1.5u
+stop when time > $&t_end
+resume
+if t_warm lt t_raise
+  echo Error: the warm conversion did not end
+  quit 1
+end
+
 let t_read_cold = t_cold + 1u
 let t_read_warm = t_warm + 1u
 let ext_cold = 0

@@ -3,16 +3,39 @@
 * ---------------------------------------------------------------------------
 .include macro.spice
 
-.save v(start) v(done) v(busy) v(oor) i(vavdd) i(vvlow)
+.save v(start) v(done) v(run) v(sel_int) v(oor) i(vavdd) i(vvlow)
 + v(ce0) v(ce1) v(ce2) v(ce3) v(ce4) v(ce5) v(ce6) v(ce7) v(ce8)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
 + v(cc0) v(cc1) v(cc2) v(cc3)
 
 .control
-tran 50n 290u 0 100n uic
+* One stop at each phase. The bridges drive vdd/2 until the first clock
+* edge, so the stop level lies above the highest vdd/2 and below the lowest
+* vdd. The run ends 1 us after done.
+echo phase: charge ext
+stop when v(run) > 0.9
+tran 50n 300u 0 100n uic
+delete all
+echo phase: count ext
+stop when v(sel_int) > 0.9
+resume
+delete all
+echo phase: charge int
+stop when v(run) > 0.9
+resume
+delete all
+echo phase: count int
+stop when v(done) > 0.9
+resume
+delete all
+let t_end = time[length(time) - 1] + 1u
+stop when time > $&t_end
+resume
+echo phase: done
+
 meas tran t_start when v(start)=0.5 rise=1
 meas tran t_done when v(done)=0.5 rise=1
-let t_read = t_done + 1u
+let t_read = t_done + 0.5u
 meas tran q_avdd integ i(vavdd) from=$&t_start to=$&t_done
 meas tran q_vlow integ i(vvlow) from=$&t_start to=$&t_done
 let conversion_us = (t_done - t_start) * 1e6

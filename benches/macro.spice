@@ -6,12 +6,13 @@
 
 * At ss, -40 C a near-tie in the arbiter resolves on currents well under
 * the default 1 pA absolute tolerance, and ngspice stopped with "timestep
-* too small" some 30 ns after such a launch. 1 fA holds those currents to
-* their own size.
-.option abstol=1e-15
+* too small" some 30 ns after such a launch. 0.1 fA holds those currents to
+* their own size; 1 fA still stalled at the end of the slow internal count
+* at 1.32 V with the launch-gated capture.
+.option abstol=1e-16
 
-.param cext=5.0p cpad=0.3p code0=1 code1=1 code2=0 code3=0
-.param period=590n trst=2u tstart=3u tagain=1
+.param cext=5.0p coffset=0 cpad=0.3p code0=1 code1=1 code2=0 code3=0
+.param period=590n trst=2u tstart=12u tagain=1
 
 * supplies through their source impedance
 * supplies ramp up from zero, so every deck starts with uic
@@ -28,11 +29,17 @@ Vclk   clk_src   0 pwl(0 0 {1u-10n} 0 {1u-2n} 0 1u 0 {1u+1n} {vdd}
 + {1u+period/2-10n} {vdd} {1u+period/2-2n} {vdd} {1u+period/2} {vdd} {1u+period/2+1n} 0
 + {1u+period-10n} 0 {1u+period-2n} 0 {1u+period} 0) r=1u
 Rclk   clk_src   clk 200
-Vrst   rst_src   0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
+Vrst   rst_pwl   0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
 Rrst   rst_src   rst_n 1k
-Vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+5u} {vdd} {tstart+5u+2n} 0
+Vstart start_pwl 0 pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+5u} {vdd} {tstart+5u+2n} 0
 + {tagain} 0 {tagain+2n} {vdd} {tagain+5u} {vdd} {tagain+5u+2n} 0)
 Rstart start_src start 1k
+
+* Firmware steps that a deck takes from .control (alter, then resume) add
+* to the schedules above through these two sources, which idle at 0 V.
+Vrst_step   rst_src   rst_pwl   0
+Vstart_step start_src start_pwl 0
+
 Vcode0 code0_src 0 {code0*vdd}
 Vcode1 code1_src 0 {code1*vdd}
 Vcode2 code2_src 0 {code2*vdd}
@@ -46,7 +53,7 @@ Vdbl   dbl_src 0 0
 
 * sensor with its wiring, pad on the pin
 Rsensor dp sensor 100
-Csensor sensor 0 {cext}
+Csensor sensor 0 {cext+coffset}
 Cpad    dp 0 {cpad}
 
 * macro

@@ -104,10 +104,15 @@ Step                Cycles       Controls
 ==================  ===========  ==============================================
 power-down          until start  pd, park_ext, park_int, clr
 charge ext          34           chg, sel_ext, park_int, clr
+guard ext           1            sel_ext, park_int, clr
 count ext           N_ext + 1    sel_ext, park_int, run
 charge int          34           chg, sel_int, park_ext, clr
+guard int           1            sel_int, park_ext, clr
 count int           N_int + 1    sel_int, park_ext, run
 ==================  ===========  ==============================================
+
+The guard cycle turns the charge gate off one cycle before the first launch,
+so the first race of a count never overlaps the charge gate switching.
 
 A count stops at the first edge that the sense chain loses, or at 511, which
 sets ``out_of_range``. ``done`` and both counts are then held through
@@ -132,7 +137,8 @@ value once the core is drawn. The reading and the trim search are in
 -------------------
 
 At most 0.3 pF of pad and wiring may load ``dp``. It adds to the external
-count, and through the trim to the internal one, so it lengthens the
-conversion. It also raises the untrimmed reading of the top testbench,
+count, and a 0.3 pF MIM twin on ``ci`` (in ``cint_array``) adds the same to
+the internal count, so code 3 balances the trim's 3.5 pF and its neighbours
+lie several counts away. Both lengthen the conversion. It also raises the untrimmed reading of the top testbench,
 which must stay within 4 to 6 pF. With 0.5 pF that reading was 6.07 pF at
 the fast corner (bcs MIM). Every macro testbench loads ``dp`` with 0.3 pF.

@@ -89,6 +89,58 @@ the pad is seen by the external count alone and the bcs MIM makes C_int
 10 % small. The datasheet now allows at most 0.3 pF of pad and wiring, and
 the reading is 5.83 pF at fast.
 
+1.10 The k window at the hot, low-supply crossing
+-------------------------------------------------
+
+The chain bench now runs the core itself, with its launch drivers, its
+estimated wiring and the ext gate in front of the rail, and works out k from
+the charge per cycle at the supply and 30 mV above V_low, leakage included.
+It reads 21.3 counts/pF at typ, 17.4 at slow, 22.6 at fast and 14.8 at ff,
+125 C, 1.08 V with bcs passives (``signoff sim signoff/filtamp.toml chain
+--corner fast --at vdd=1.08``), where 16.4 is needed. There the rail leaks
+6.4 nA and the charge per edge is 23.3 fF. Hand DC runs at that crossing put
+2.8 nA in the off int gate PMOS (2.4/0.5 um, 0.33 to 0.57 V across it),
+0.8 nA in the other pin-gate paths and 1.9 nA in the chain. Stacking the
+pass PMOS only halves its off current, and its on-resistance times off
+current stays at 22 to 25 kOhm x nA. With the hot-to-cold ratio of C_sw
+measured at 1.06, the floor of 16.4 needs 2.5 nA or less of rail leakage
+there. The next attempt narrows the ext and int gates and their reference
+copy to about 0.6/0.5 um (about 31 kOhm at slow, 0.7 nA off), holds the
+race droop with a matched MIM of about 100 fF on ``vs`` and ``vr``, and
+moves the chain to three-device NMOS stacks. None of that is simulated yet.
+A three-NMOS stack with 0.15/0.5 um PMOS doubled the chain delay and raised
+C_sw to 26 to 29 fF through crowbar charge, so the stacks keep minimum
+length.
+
+1.11 Drawn wiring of the chains
+-------------------------------
+
+The first drawn core, routed in channels, put 9 to 11 fF on each inner chain
+node and 36 fF on ``out_s``, 14.6 fF of it coupling to ``out_r``, and the
+extracted external count fell from 79 to 25 to 28 at typ. A compact chain
+with its stages side by side, the arbiter above the launch drivers with its
+inputs in mirror order, and the chain outputs spaced from ``dbl`` brought
+the wiring to about 3.8 fF on each inner node and 8.7 fF on each output.
+The extracted core still reads 44 and 47 counts at 3.375 and 3.625 pF
+(3 counts per 250 fF) where the schematic without wiring reads 90 and 96
+(``signoff sim signoff/filtamp_core.toml core --corner typ --at cext=3.5p``).
+The inner-node MIMs (about 2 fF each) and part of the wiring must go, and
+the output wiring must be budgeted at 9 fF rather than 3 fF. Until then the
+macro benches run the schematic core with estimated wiring.
+
+1.12 Capture hold
+-----------------
+
+The master of the first capture reopened on the strobe's fall, the event
+that also closes the slave. Measured from the slave closing to the master
+opening, the hold was -0.09 ns at fast. The master is now open only while
+the launch is high and the strobe low (a NOR of ``launch_b`` and the
+strobe), so it stays closed from the falling launch until the next one, and
+the hold is 285 to 291 ns at every corner. At ss, -40 C a race 0.5 mV from
+the tie left the mutex at 0.35 and 0.41 V 110 ns after the launch, because
+it resolves on subthreshold currents at 0.75 V, and the capture still held
+a clean level.
+
 2. Simulation
 =============
 
@@ -186,3 +238,91 @@ operating point within 0.2 %.
 The cold-start deck at slow with 5.0 pF stalled in every attempt of the
 first runner. It is the near-tie of note 2.1, met four times in this
 deck, and it runs through with the tolerance of that note.
+
+2.9 One sequencer image a run
+-----------------------------
+
+A sensitivity deck that ran its two external counts with ``alterparam`` and
+``reset`` read 80 counts in its first transient and then stopped, because
+Icarus refused to load the sequencer a second time in one ngspice run ("This
+VVP simulation has already run and can not be reused"). Both counts now come
+from one transient. The first count reads ``cext`` less 125 fF. At its end
+the deck holds the sequencer in reset, switches a second 250 fF electrode
+onto the sensor, releases the reset and raises ``start`` again, each step
+an ``alter`` of a bench source at a ``stop`` followed by ``resume``. Only
+the external counts are simulated. The first typical run read 80 and 86
+counts (``signoff sim signoff/filtamp.toml sensitivity --corner typ --at
+cext=3.5p``, before the changes of this step to the chain and arbiter).
+
+2.10 CPU time of a conversion
+-----------------------------
+
+A typical external count (72 us simulated, 3.5 pF) took 137 s of CPU in a
+hand run of the sign-off deck, with 27 800 accepted and 10 900 rejected
+time points and 91 % of the time in device evaluation. In the counting
+cycles about 160 time points fall in each 590 ns period, 75 of them within
+30 ns after each clock edge, where both chains, the mutex, the capture and
+the level shifter switch in turn. The options below were tried on the same
+deck.
+
+=====================================  ===========  ==========================================
+Setting                                CPU time     Result
+=====================================  ===========  ==========================================
+trtol 7 (``set xtrtol=7``)             95 to 105 s  count ended one cycle later, and the slow
+                                                    top run stalled at 149.7 us
+reltol 1e-3                            10 s         wrong decisions, count ended after about
+                                                    8 edges
+reltol 3e-4                            77 s         stalled at the end of the count
+chgtol 1e-13                           13 s         wrong decisions, as reltol 1e-3
+trapezoidal                            88 s         count ended two cycles later
+=====================================  ===========  ==========================================
+
+The count rests on the charge taken by every edge to about 0.1 %, so the
+tolerances stay at reltol 1e-4 with the gear method and ngspice's own trtol.
+A whole conversion takes about 200 s of CPU at typical and 270 to 410 s at
+slow, against the 100 s aim, which is missed. The decks end at ``done``, save
+only the nodes their figures need, and simulate only the counts a row needs.
+
+2.11 Stall at power-up at ss, -40 C, 1.32 V
+-------------------------------------------
+
+With the 0.3 pF twin on ``ci``, the top deck at ss, -40 C and 1.32 V
+stopped with "timestep too small" at 4.9 us. V_low was still rising
+(0.52 V), because the filter charges the parked array through its 100 kOhm
+resistor with a time constant of about 4 us there, and the latch of the
+level shifter flipped slowly as the supply of its input stage rose, just
+as the charge gate turned on. Without the twin, with abstol 1e-16, or with
+the trapezoidal method the same deck ran through. The conversion now starts
+at 12 us, when V_low has settled, which is also how the firmware uses the
+macro (V_low is never switched off). Both slow top runs then ran through
+with the first capture.
+
+With the launch-gated capture (section 1.12) the same slow run at 1.32 V
+stopped at 212.3 us, at the near-tie that ends the internal count. Hand
+runs of that deck ran through with abstol 1e-16 (141 and 126 counts,
+524 s), with the trapezoidal method (142 and 126 counts, 429 s) and with
+reltol 5e-5 (141 and 126 counts, 611 s). The macro decks now set
+``abstol=1e-16``, the tolerance that also ran through the stall of
+section 2.1.
+
+2.12 Stalls of the decision-offset bench
+----------------------------------------
+
+The offset bench bisects the sense rail with ``alterparam`` and ``reset``
+down to 0.25 mV. Over 30 mismatch samples at typ about one in three stopped
+with "timestep too small" at node avdd some 6 ns after a launch, in a
+near-tie trial. abstol 1e-16 with gmin 1e-15, itl4 100, reltol 1e-3, the
+trapezoidal method, other supply impedances and decoupling, a stiffer V_low
+and a resistor in place of the pin gates each moved the stall to another
+sample. The cause is not known yet. Over the 20 samples that ran, the offset
+has a mean of -0.6 mV and a sigma of 10.5 mV, which leaves k = 15.4
+counts/pF on a +3 sigma die at slow (17.4 nominal).
+
+2.13 Chain bench at the crossings
+---------------------------------
+
+The chain bench holds its lower rail 30 mV above V_low, because at V_low
+itself every launch is a near-tie and the run stalled. The double-range
+plates and their off switch stacks float while ``dbl`` is low, and the
+operating point at -40 C failed until they got nodesets at 0 V. At tt,
+-40 C, 1.32 V with bcs passives the bench still stops at about 5.0 us.

@@ -11,7 +11,7 @@ Filtamp design review
 
 The plan was reviewed twice by reading it against the specification. The
 first review worked concrete cases by hand from the kit's models and found
-R1 to R10. The second found C1 to C3. B1 and B2 were found while the first
+R1 to R10. The second found S1 to S3. B1 and B2 were found while the first
 cut was built. No limit was eased for any finding.
 The table below gives each failing case, its severity, the fix, and the bench
 or test of this project that covers it. A finding whose bench is not built
@@ -112,7 +112,7 @@ The findings and their cover are listed below.
      - The model integrates charge, leakage and V_low droop over the whole
        period.
      - Not built yet. The model rows are pending.
-   * - C1
+   * - S1
      - A 0.5 pF pad on ``dp`` adds to the external count and, through the
        trim, to the internal one. At 5 pF, 1.32 V and -40 C with k = 31 a
        conversion takes about 227 us, over the 220 us limit, while no bench
@@ -125,7 +125,7 @@ The findings and their cover are listed below.
      - ``top`` bench at every corner with the pad; row
        ``conversion_time_cold_high`` at 1.32 V and -40 C on every process
        corner; row ``chain_k``.
-   * - C2
+   * - S2
      - The macro rows run on the schematic with estimated wiring, so a
        drawn core with more switched capacitance (C_sw of 23 fF instead of
        20 fF gives 3.96 counts per 250 fF at 1.08 V) would pass unseen.
@@ -134,7 +134,7 @@ The findings and their cover are listed below.
        and ``filtamp_core`` takes the extracted netlist in every macro
        bench; a missing netlist fails the run.
      - Not built yet. The drawn core is pending.
-   * - C3
+   * - S3
      - With ``start`` undefined, firmware that holds ``start`` until
        ``done`` starts a second conversion that clears the counts, and a
        one-cycle pulse can fall between two clock edges.
@@ -164,3 +164,156 @@ The findings and their cover are listed below.
        the next race.
      - ``arbiter`` bench, capture margin of 287 ns or more at every corner.
        A tie at the arbiter has not been simulated.
+
+3. Review of the first circuit
+==============================
+
+The first circuit was reviewed by reading its netlists, benches and code,
+by a clean-clone run of the project's tests, and by short block runs at the
+corners and crossings. The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 125 C, 1.08 V with bcs passives, k is 15.0 counts/pF and the
+       external count rises 3 counts per 250 fF, against 4.
+     - serious
+     - Not fixed. The chain bench now measures k on the core itself and
+       reads 14.8 there. The leakage and charge analysis and the next
+       attempt are in the design notes, section 1.10.
+     - Row ``counts_per_250ff_supply`` (2.0 pF, 1.08 and 1.32 V, every
+       corner), pending; ``chain`` bench with ``--at vdd=1.08`` at fast.
+   * - C2
+     - Slow meets counts_per_250ff by rounding only, and the drawn wiring
+       or a mismatched die loses it.
+     - serious
+     - Wire estimates stay on the core's nets. The drawn core confirms the
+       risk: its wiring halves the count (design notes, section 1.11). The
+       decision offset over mismatch is measured but not on every sample.
+     - Rows ``counts_per_250ff`` (slow, 4 counts), ``core_counts_per_250ff``
+       (extracted, pending) and ``offset_sigma`` (pending).
+   * - C3
+     - chain_k passed where the macro failed, because the chain bench left
+       out the core's drivers, wiring and leakage.
+     - serious
+     - ``benches/chain.sp`` runs three copies of ``filtamp_core`` and
+       works out k from the charge per cycle at the supply and near V_low,
+       leakage included. Row ``chain_k`` is now 16.4 to 28.8.
+     - Row ``chain_k`` at every corner. Its comparison with the macro's
+       sensitivity within 5 % has not been run.
+   * - C4
+     - The capture's hold was 0.13 ns, and capture_margin measured another
+       interval.
+     - serious
+     - The master opens on the rising launch and closes on the strobe's
+       rise, and the slave is open while the strobe is high (design notes,
+       section 1.12).
+     - Rows ``capture_margin`` (slave closing to master opening, every
+       race) and ``arbiter_decisions`` at every corner. The extracted
+       core's own capture is not simulated alone.
+   * - C5
+     - Macro decks stalled and were rescued by a runner.
+     - serious
+     - Stalls traced to a near-tie at 1 pA tolerance and to V_low still
+       rising at the first charge (design notes, sections 2.1 and 2.11).
+       top, coldstart, standby and sensitivity are plain decks, the
+       runner is gone.
+     - Every macro bench at every corner in the sign-off run.
+   * - C6
+     - A conversion cost 222 to 311 CPU-seconds and CI 52 to 69 minutes.
+     - serious
+     - Decks end at ``done``, save only their nodes and run only the counts
+       a row needs. A typical conversion still costs about 200 s (design
+       notes, section 2.10), so the 100 s aim is missed.
+     - CPU time of each bench in the closing record of the sign-off run.
+   * - C7
+     - The conversion time was judged at code 3, not at the trimmed code.
+     - serious
+     - ``top`` runs at code 4, the highest code the trim picks at any
+       corner, and the accuracy bench prints the time at its own trimmed
+       code.
+     - Rows ``conversion_time``, ``conversion_time_cold_high`` and
+       ``conversion_time_trimmed``.
+   * - C8
+     - The common rail constant of 0.20 pF was off.
+     - minor
+     - Not yet refitted. The extracted rail is 37.6 fF of wiring on ``vs``,
+       and the fit against transistor counts waits for the extracted core
+       to run in the macro.
+     - Row ``error_after_trim``.
+   * - C9
+     - The leakage deck did not converge at slow and had a 0.5 pF pad.
+     - minor
+     - One pair of macros a run, the 0.3 pF pad, a temperature sweep to the
+       corner, and ``{vlow}`` in the chain bench.
+     - Rows ``rail_leakage`` and ``one_count_leakage`` at every corner.
+   * - C10
+     - Yosys's default reader rejected the sequencer, its testbench ran
+       outside sign-off and did not check the order of the steps.
+     - serious
+     - The function assigns to its name, both readers run in ``make test``,
+       the testbench checks each step change against the next in sequence,
+       and the logic bench runs it in sign-off.
+     - Rows ``logic_reset`` and ``sequence_checks``, fault
+       ``guard_skipped``.
+   * - C11
+     - ``make convert`` gave no progress, mixed unit rules and checked
+       OFFSET after the simulation.
+     - minor
+     - Every input is checked first, one unit rule (pF, or fF with f),
+       nan and inf refused, a line a phase, a numbered run folder.
+     - tests/test_conversion.py.
+   * - C12
+     - ``chg`` fell and ``run`` rose on the same edge.
+     - minor
+     - A guard cycle with the charge gate off before each count.
+     - Sequencer testbench (step order), fault ``guard_skipped``.
+
+4. Review of the revised budgets
+================================
+
+The revised budgets were worked through against the measured figures. The
+findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Scaling C_sw cannot close the k window.
+     - serious
+     - The window is to be closed at the hot end (design notes, section
+       1.10). Not closed yet. The +3 sigma die at slow reads about 15.4
+       counts/pF from the partial offset run.
+     - Rows ``counts_per_250ff_supply`` and ``conversion_time_cold_high``.
+   * - P2
+     - With the pad the trim sat 1.5 counts from a tie.
+     - serious
+     - A 0.3 pF MIM twin on ``ci``. Code 3 balances 3.5 pF exactly at typ
+       (83 and 83 counts) with code 4 ten counts away, in a hand run of the
+       accuracy bench at typ, 1.32 V on the first chain and arbiter.
+     - Row ``trim_separation`` (6 counts or more at typ).
+   * - P3
+     - The capture's master reopened on the strobe's fall.
+     - serious
+     - As C4.
+     - Rows ``capture_margin`` and ``arbiter_decisions``.
+   * - P4
+     - The benches would take 36 minutes on 8 cores before the layout,
+       flow and mismatch run.
+     - serious
+     - The layout fault is aimed at LVS, the circuit faults at the chain,
+       leakage and logic benches. CI still runs longer than 30 minutes.
+     - The sign-off run's wall time, given in the README.

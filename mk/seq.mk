@@ -4,12 +4,13 @@
 # Run from the project root: make -f mk/seq.mk seq-test
 
 IVERILOG   ?= iverilog
+YOSYS      ?= yosys
 VVP        ?= vvp
 SEQ_BUILD  := build/seq
 SEQ_RTL    := rtl/filtamp_seq.sv
 SEQ_TB     := tests/seq/filtamp_seq_tb.sv
 
-.PHONY: seq-vvp seq-test
+.PHONY: seq-vvp seq-test seq-read
 
 # ---------------------------------------------------------------------------
 # Image loaded by d_cosim in the seq_cosim harness
@@ -29,3 +30,12 @@ $(SEQ_BUILD)/filtamp_seq_tb.vvp: $(SEQ_RTL) $(SEQ_TB)
 
 seq-test: $(SEQ_BUILD)/filtamp_seq_tb.vvp
 	$(VVP) -n $<
+
+# ---------------------------------------------------------------------------
+# Both Yosys front ends
+# ---------------------------------------------------------------------------
+# The stock flow reads RTL with read_verilog -sv unless told otherwise, so the
+# sequencer must pass that reader as well as read_slang.
+seq-read: $(SEQ_RTL)
+	$(YOSYS) -q -p "read_verilog -defer -sv $(SEQ_RTL); hierarchy -top filtamp_seq; synth -top filtamp_seq"
+	$(YOSYS) -q -p "read_slang $(SEQ_RTL); hierarchy -top filtamp_seq; synth -top filtamp_seq"

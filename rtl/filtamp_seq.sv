@@ -35,12 +35,18 @@ module filtamp_seq (
   localparam logic [5:0] CHARGE_LAST = 6'd33;     // 34 cycles, 20.06 us
   localparam logic [8:0] COUNT_LAST  = 9'd510;    // next win saturates at 511
 
+  // A guard cycle with the charge gate off and no launch separates each
+  // charge from its count, so the first race never overlaps the charge
+  // gate turning off.
+
   typedef enum logic [2:0] {
     POWER_DOWN = 3'd0,
     CHARGE_EXT = 3'd1,
     COUNT_EXT  = 3'd2,
     CHARGE_INT = 3'd3,
-    COUNT_INT  = 3'd4
+    COUNT_INT  = 3'd4,
+    GUARD_EXT  = 3'd5,
+    GUARD_INT  = 3'd6
   } state_t;
 
   state_t     state;
@@ -58,14 +64,18 @@ module filtamp_seq (
   // -------------------------------------------------------------------------
   // Analog controls per state
   // -------------------------------------------------------------------------
+  // Yosys's default reader takes no return inside a function, so the result
+  // is assigned to the function name.
   function automatic logic [7:0] controls(input state_t s);
     case (s)
-      //                   run chg sel_ext sel_int park_ext park_int pd clr
-      CHARGE_EXT: return 8'b0___1___1_______0_______0________1________0__1;
-      COUNT_EXT:  return 8'b1___0___1_______0_______0________1________0__0;
-      CHARGE_INT: return 8'b0___1___0_______1_______1________0________0__1;
-      COUNT_INT:  return 8'b1___0___0_______1_______1________0________0__0;
-      default:    return 8'b0___0___0_______0_______1________1________1__1;
+      //                     run chg sel_ext sel_int park_ext park_int pd clr
+      CHARGE_EXT: controls = 8'b0___1___1_______0_______0________1________0__1;
+      GUARD_EXT:  controls = 8'b0___0___1_______0_______0________1________0__1;
+      COUNT_EXT:  controls = 8'b1___0___1_______0_______0________1________0__0;
+      CHARGE_INT: controls = 8'b0___1___0_______1_______1________0________0__1;
+      GUARD_INT:  controls = 8'b0___0___0_______1_______1________0________0__1;
+      COUNT_INT:  controls = 8'b1___0___0_______1_______1________0________0__0;
+      default:    controls = 8'b0___0___0_______0_______1________1________1__1;
     endcase
   endfunction
 
@@ -92,9 +102,11 @@ module filtamp_seq (
     state_next = state;
     case (state)
       POWER_DOWN: if (accept)               state_next = CHARGE_EXT;
-      CHARGE_EXT: if (timer == CHARGE_LAST) state_next = COUNT_EXT;
+      CHARGE_EXT: if (timer == CHARGE_LAST) state_next = GUARD_EXT;
+      GUARD_EXT:                            state_next = COUNT_EXT;
       COUNT_EXT:  if (ext_stop)             state_next = CHARGE_INT;
-      CHARGE_INT: if (timer == CHARGE_LAST) state_next = COUNT_INT;
+      CHARGE_INT: if (timer == CHARGE_LAST) state_next = GUARD_INT;
+      GUARD_INT:                            state_next = COUNT_INT;
       COUNT_INT:  if (int_stop)             state_next = POWER_DOWN;
       default:                              state_next = POWER_DOWN;
     endcase

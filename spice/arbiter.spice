@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------------------
 * arbiter.spice    NAND mutex with strobed capture flip-flop
 * ---------------------------------------------------------------------------
-* Every device is a minimum logic device on vlow. Inputs s, r and clr may sit
-* above vlow, which only turns the PMOS gates on those inputs harder off.
+* Every device is a minimum logic device on vlow. Inputs s, r, clr and
+* launch_b may sit above vlow, which only turns the PMOS gates on those
+* inputs harder off.
 
-.subckt arbiter s r lost vlow vss clr
+.subckt arbiter s r lost vlow vss clr launch_b
 
 * ---------------------------------------------------------------------------
 * Mutex
@@ -56,25 +57,39 @@ XPK2 ck   ckb  vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 XNK2 ck   ckb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ---------------------------------------------------------------------------
+* Master enable
+* ---------------------------------------------------------------------------
+* The master is open from the rising launch until the strobe rises. It stays
+* closed from the falling launch, when the first chain output to fall flips
+* the mutex, until the next launch, long after the slave has closed.
+
+XPE1 enp  launch_b vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPE2 en   ck       enp  vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNE1 en   launch_b vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNE2 en   ck       vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPE3 enb  en       vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNE3 enb  en       vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------------------
 * Capture flip-flop
 * ---------------------------------------------------------------------------
 * Clear forces both latches, the master to b = 1 and the slave to e = 0, so
-* that releasing clr in either strobe phase leaves lost low.
+* that releasing clr in any phase leaves lost low.
 
 XPL1 clrb clr  vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNL1 clrb clr  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* master, transparent while ck is low
-XNT1 dec  ckb  a    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPT1 dec  ck   a    vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* master, transparent while en is high
+XNT1 dec  en   a    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPT1 dec  enb  a    vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPM1 b    a    vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPM2 b    clrb vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNM1 b    a    mm   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNM2 mm   clrb vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPM3 bf   b    vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNM3 bf   b    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNT2 bf   ck   a    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPT2 bf   ckb  a    vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNT2 bf   enb  a    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPT2 bf   en   a    vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * slave, transparent while ck is high
 XNT3 b    ck   c    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -9,6 +9,14 @@
 XCB ci vss cap_cmim w=36.45u l=36.45u  $ 2.0 pF at ci with the off switches, typical
 
 * ---------------------------------------------------------------------------
+* Pad twin
+* ---------------------------------------------------------------------------
+* The external count sees the pad of the pin as well, about 0.3 pF. This twin
+* gives the internal count the same, so that the code of the trim's 3.5 pF
+* (code 3) balances it with its neighbours far from a tie.
+XCP ci vss cap_cmim w=14.09u l=14.09u  $ 0.30 pF, 1.5 fF/um2 plus edges
+
+* ---------------------------------------------------------------------------
 * Group 0, 1 unit
 * ---------------------------------------------------------------------------
 XMPI0 sel0_b sel0 avdd avdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, gate load only

@@ -15,8 +15,9 @@ XP12 p1   in   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p p
 * narrower NMOS leaks more (reverse short-channel and narrow-width effects).
 XN11 n1   in   m1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN12 m1   in   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* Minimum MIM on each inner node brings C_sw to 20 fF with the gate loads
-XC1  n1   vss  cap_cmim w=1.14u l=1.14u
+* Minimum MIM (1.3 um2) on each inner node brings C_sw to 20 fF with the
+* gate loads
+XC1  n1   vss  cap_cmim w=1.15u l=1.15u
 
 * Double-range load, about 5 fF. The switch sits on the ground side so that
 * it passes vss at any vsup. When off, the floating plate leaves only the
@@ -35,7 +36,7 @@ XP21 n2   n1   p2   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p p
 XP22 p2   n1   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XN21 n2   n1   m2   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN22 m2   n1   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XC2  n2   vss  cap_cmim w=1.14u l=1.14u
+XC2  n2   vss  cap_cmim w=1.15u l=1.15u
 
 * double-range load
 XD2  n2   x2   cap_cmim w=1.75u l=1.75u
@@ -51,7 +52,7 @@ XP31 n3   n2   p3   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p p
 XP32 p3   n2   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XN31 n3   n2   m3   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN32 m3   n2   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XC3  n3   vss  cap_cmim w=1.14u l=1.14u
+XC3  n3   vss  cap_cmim w=1.15u l=1.15u
 
 * double-range load
 XD3  n3   x3   cap_cmim w=1.75u l=1.75u

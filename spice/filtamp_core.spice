@@ -23,7 +23,7 @@ XMrgn vlow avdd vr vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 XCrc  vr   vss  cap_cmim w=3.8u l=3.8u $ 22 fF, the pin gates' share of C_c
 
 * arbiter and pin gates
-Xarb out_s out_r lost vlow vss clr arbiter
+Xarb out_s out_r lost vlow vss clr launch_b arbiter
 Xpins avdd vss vlow dp ci vs chg sel_ext sel_int park_ext park_int pd pin_gates
 
 * estimated wiring, equal on both sides of the race

@@ -40,21 +40,50 @@ def test_broken_log_fails(broken):
         conversion.parse_log(broken)
 
 
-@pytest.mark.parametrize("text, value", [("3.5p", 3.5), ("3.5pF", 3.5), ("3500f", 3.5), ("3.5e-12", 3.5), ("5p", 5.0)])
+@pytest.mark.parametrize("text, value", [("3.5p", 3.5), ("3.5pF", 3.5), ("3500f", 3.5), ("3.5", 3.5), ("5p", 5.0),
+                                         ("120fF", 0.12), ("2e0", 2.0)])
 def test_capacitance(text, value):
     assert conversion.parse_capacitance(text) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("text", ["", "abc", "3.5n", "p", "-3p"])
+@pytest.mark.parametrize("text", ["", "abc", "3.5n", "p", "-3p", "nan", "inf", "3.5 pF pF"])
 def test_bad_capacitance(text):
     with pytest.raises(ValueError):
         conversion.parse_capacitance(text)
 
 
-@pytest.mark.parametrize("arguments", [["--cext", "7p"], ["--cext", "1.5p"], ["--cext", "three"], ["--code", "16"]])
+@pytest.mark.parametrize("text, value", [("-0.05", -0.05), ("-50f", -0.05), ("+12fF", 0.012), ("0.2p", 0.2)])
+def test_signed_capacitance(text, value):
+    assert conversion.parse_capacitance(text, signed=True) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["nan", "-inf", "--1p", ""])
+def test_bad_signed_capacitance(text):
+    with pytest.raises(ValueError):
+        conversion.parse_capacitance(text, signed=True)
+
+
+@pytest.mark.parametrize("arguments", [["--cext", "7p"], ["--cext", "1.5p"], ["--cext", "three"], ["--code", "16"],
+                                       ["--cext", "3.5e-12"], ["--cext", "nan"], ["--offset", "nan"],
+                                       ["--offset", "inf"], ["--offset", "-4"], ["--offset", "1e9"],
+                                       ["--offset", "0.1x"]])
 def test_convert_refuses_bad_arguments(arguments, capsys, tmp_path):
-    assert convert.main(arguments + ["--out", str(tmp_path)]) == 2
+    assert convert.main(arguments + ["--out", str(tmp_path / "runs")]) == 2
     assert "error:" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_convert_takes_one_unit_rule():
+    args = convert.argparse.Namespace(cext="3500f", code=3, offset="-20f")
+    assert convert.check(args) == pytest.approx((3.5, -0.02))
+    args = convert.argparse.Namespace(cext="3.5", code=3, offset="-0.02")
+    assert convert.check(args) == pytest.approx((3.5, -0.02))
+
+
+def test_run_folders_are_numbered(tmp_path):
+    first = convert.run_folder(tmp_path)
+    second = convert.run_folder(tmp_path)
+    assert (first.name, second.name) == ("run_001", "run_002")
 
 
 def test_deck_carries_code_and_capacitor(tmp_path):

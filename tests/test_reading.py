@@ -102,3 +102,30 @@ def test_search_stops_at_range_end():
 def test_search_fails_on_bad_conversion():
     with pytest.raises(ValueError):
         trim.search(lambda code: (40, 0))
+
+
+def test_separation_known_answer():
+    # differences 10, 2 and -7 counts at codes 2, 3 and 4
+    history = [(2, 90, 80), (3, 90, 88), (4, 90, 97)]
+    assert trim.separation(3, history) == 5
+
+
+def test_separation_either_side():
+    assert trim.separation(3, [(3, 90, 88), (4, 90, 97)]) == 5
+    assert trim.separation(3, [(2, 90, 80), (3, 90, 88)]) == 8
+    assert trim.separation(4, [(3, 90, 80), (4, 90, 91)]) == 9
+
+
+@pytest.mark.parametrize("gain", [1.02, 0.9, 1.1])
+def test_separation_from_search_matches_hand(gain):
+    convert = chip(gain, common=0.25)
+    code, _, history = trim.search(convert)
+    gaps = {one: abs(convert(one)[0] - convert(one)[1]) for one in reading.CODES}
+    nearest = min(gaps[one] for one in (code - 1, code + 1) if one in gaps)
+    assert trim.separation(code, history) == nearest - gaps[code]
+
+
+def test_separation_needs_the_code():
+    with pytest.raises(ValueError):
+        trim.separation(5, [(3, 90, 88)])
+    assert trim.separation(3, [(3, 90, 88)]) is None

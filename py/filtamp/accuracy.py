@@ -30,9 +30,16 @@ def main():
         print(f"trim code {code}: N_ext {result.count_ext}, N_int {result.count_int}", flush=True)
         return result.count_ext, result.count_int
 
-    code, offset, _ = trim.search(at_trim)
+    code, offset, history = trim.search(at_trim)
     print(f"trim_code = {code}")
     print(f"trim_offset_ff = {offset * 1000:.1f}")
+    separation = trim.separation(code, history)
+    if separation is None:
+        # an exact balance at the first code leaves no neighbour converted
+        neighbour = code + 1 if code + 1 in reading.CODES else code - 1
+        history.append((neighbour, *at_trim(neighbour)))
+        separation = trim.separation(code, history)
+    print(f"trim_separation = {separation}", flush=True)
 
     for cext in POINTS_PF:
         text = conversion.deck(header, netlist, cext, code, temp, vdd, design.PAD_PF, "Filtamp accuracy conversion")
@@ -41,6 +48,8 @@ def main():
         error = (value - cext) * 1000
         print(f"read {cext:.1f} pF: N_ext {result.count_ext}, N_int {result.count_int}, reading {value:.4f} pF")
         print(f"error_ff = {error:.1f}", flush=True)
+        if cext == max(POINTS_PF):
+            print(f"conversion_us = {result.conversion_us:.2f}", flush=True)
     return 0
 
 

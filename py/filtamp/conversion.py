@@ -11,7 +11,6 @@ from . import reading
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "conversion.spice"
-EXT_BENCH = ROOT / "benches" / "ext_count.spice"
 SEQUENCER = "$ROOT/build/seq/filtamp_seq.vvp"
 FIGURES = ("count_ext", "count_int", "code_out", "conversion_us", "supply_ua")
 _LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
@@ -27,17 +26,14 @@ class Conversion:
     supply_ua: float
 
 
-def parse_capacitance(text):
-    """A capacitance such as 3.5p, 3.5pF or 3.5e-12, in pF."""
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(p|pf|f|ff)?\s*", str(text), re.I)
+def parse_capacitance(text, signed=False):
+    """A capacitance in pF: 3.5, 3.5p, 3.5pF, 3500f or 3500fF. A bare number is in pF."""
+    sign = "[-+]?" if signed else ""
+    match = re.fullmatch(rf"\s*({sign}[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(p|pf|f|ff)?\s*", str(text), re.I)
     if not match:
-        raise ValueError(f"{text!r} is not a capacitance (write it as 3.5p)")
-    value, unit = float(match[1]), (match[2] or "").lower()
-    if unit in ("f", "ff"):
-        value *= 1e-3
-    elif not unit:
-        value *= 1e12
-    return value
+        raise ValueError(f"{text!r} is not a capacitance (write it in pF, as 3.5 or 3.5p, or in fF, as 120f)")
+    value, unit = float(match[1]), (match[2] or "p").lower()
+    return value * 1e-3 if unit.startswith("f") else value
 
 
 def parse_figures(text, names):
@@ -105,8 +101,12 @@ def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, titl
     return "\n".join(lines + [".end", ""])
 
 
-def run(folder, text, name="conversion", minutes=20, figures=None):
-    """Run one deck in its own folder with the sequencer image linked beside it."""
+def run(folder, text, name="conversion", figures=None, progress=None):
+    """Run one deck in its own folder with the sequencer image linked beside it.
+
+    progress, when given, is called with each 'phase:' line of the run as
+    ngspice prints it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = ROOT / "build" / "seq" / "filtamp_seq.vvp"
@@ -116,10 +116,15 @@ def run(folder, text, name="conversion", minutes=20, figures=None):
     link.unlink(missing_ok=True)
     link.symlink_to(image)
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"}) as job:
+        for line in job.stdout:
+            lines.append(line)
+            if progress and line.startswith("phase:"):
+                progress(line.split(":", 1)[1].strip())
+    log = "".join(lines)
     (folder / f"{name}.log").write_text(log)
-    if done.returncode:
-        raise RuntimeError(f"ngspice exited {done.returncode}; see {folder / (name + '.log')}")
+    if job.returncode:
+        raise RuntimeError(f"ngspice exited {job.returncode}; see {folder / (name + '.log')}")
     return parse_figures(log, figures) if figures else parse_log(log)

@@ -34,3 +34,17 @@ def search(convert, first=3, reference_pf=reading.REFERENCE_PF):
     n_ext, n_int = tried[best]
     history = [(one, *tried[one]) for one in sorted(tried)]
     return best, reading.residual_offset_pf(best, n_ext, n_int, reference_pf), history
+
+
+def separation(code, history):
+    """How many counts further from balance the nearest converted neighbour of the code lies.
+
+    The difference N_ext - N_int falls with the code, so the search has
+    converted the neighbour that competes with the best code. None when no
+    neighbour was converted.
+    """
+    gaps = {one: abs(n_ext - n_int) for one, n_ext, n_int in history}
+    if code not in gaps:
+        raise ValueError(f"code {code} was not converted")
+    others = [gaps[one] - gaps[code] for one in (code - 1, code + 1) if one in gaps]
+    return min(others) if others else None

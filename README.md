@@ -54,14 +54,19 @@ runs of the same sign-off run, is drawn in
 ## Use
 
 ```
-make convert            # one conversion at typical on 3.5 pF (CEXT=2p..5p, CODE=0..15)
-make test               # unit tests, sequencer testbench, signoff run, open items
+make convert            # one conversion at typical on 3.5 pF (CEXT=2..5, CODE=0..15)
+make test               # unit tests, both Yosys readers, layout, signoff runs, open items
 ```
 
 `make convert` prints both counts and the untrimmed reading,
 C(code) x N_ext / N_int, with 0.3 pF of pad on the pin. With the stored trim
-(`CODE=4 OFFSET=0.5`, say) it also prints the trimmed reading. A
-capacitance outside 2 to 5 pF is refused with an error.
+(`CODE=3 OFFSET=-0.02`, say) it also prints the trimmed reading. CEXT and
+OFFSET are in pF, with or without the unit (`3.5`, `3.5p`), or in fF with
+the unit (`3500f`, `-20f`). Every input is checked before the simulation
+starts, and a capacitance outside 2 to 5 pF, an offset beyond 1 pF either
+way, nan or inf is refused with an error. The run prints a line at each
+phase of the conversion (about 4 CPU-minutes at typical) and keeps its
+files in a new numbered folder under build/convert.
 
 `make test` needs the project's sign-off tool `signoff`, which judges every
 row of the specification over the corners. Only a run whose last line is
@@ -75,12 +80,15 @@ prints at the end.
 |---|---|
 | spice/ | one subcircuit a file: delay_chain, arbiter, pin_gates, filtamp_core, cint_array, vlow_filter, level_shift, filtamp_analog |
 | rtl/ | the sequencer filtamp_seq.sv |
+| layout/ | the klayout.db script that draws filtamp_core (`make layout` writes build/gds) |
 | benches/ | ngspice testbenches and the d_cosim harness of the sequencer |
 | py/filtamp/ | reading, trim search and the conversion runner |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | unit tests, the sequencer testbench, planted faults |
-| doc/ | datasheet, design review, design notes |
+| mk/ | make rules of the sequencer and the layout, and the crossings configuration |
+| doc/ | datasheet, design review, design notes, crossings, plots, sign-off table |
 
 The tools are those of the machine image: ngspice 45 with d_cosim, Icarus
-Verilog 13, Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Verilog 13, Yosys with read_slang, KLayout, Python 3 with pytest, and the
+IHP SG13G2 PDK under `$PDK_ROOT`.
 `.ci/run` checks for them and installs pytest.
