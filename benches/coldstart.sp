@@ -43,7 +43,9 @@ let t_warm = time[length(time) - 1]
 let t_end = t_warm + 1.5u
 stop when time > $&t_end
 resume
-if t_warm lt t_raise
+let t_last = time[length(time) - 1]
+let done_last = v(done)[length(time) - 1]
+if (t_warm lt t_raise) + (t_last lt t_end) + (done_last lt 0.9)
   echo Error: the warm conversion did not end
   quit 1
 end

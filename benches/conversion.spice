@@ -3,6 +3,12 @@
 * ---------------------------------------------------------------------------
 .include macro.spice
 
+* At ss, -40 C and 1.32 V the near-tie that ends the internal count stalled
+* with the 1 fA tolerance of macro.spice and ran through with 0.1 fA. The
+* sensitivity and cold-start decks stalled at slow with 0.1 fA, so only
+* whole conversions take it.
+.option abstol=1e-16
+
 .save v(start) v(done) v(run) v(sel_int) v(oor) i(vavdd) i(vvlow)
 + v(ce0) v(ce1) v(ce2) v(ce3) v(ce4) v(ce5) v(ce6) v(ce7) v(ce8)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
@@ -31,6 +37,12 @@ delete all
 let t_end = time[length(time) - 1] + 1u
 stop when time > $&t_end
 resume
+let t_last = time[length(time) - 1]
+let done_last = v(done)[length(time) - 1]
+if (t_last lt t_end) + (done_last lt 0.9)
+  echo Error: the conversion did not end
+  quit 1
+end
 echo phase: done
 
 meas tran t_start when v(start)=0.5 rise=1

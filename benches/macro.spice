@@ -6,10 +6,9 @@
 
 * At ss, -40 C a near-tie in the arbiter resolves on currents well under
 * the default 1 pA absolute tolerance, and ngspice stopped with "timestep
-* too small" some 30 ns after such a launch. 0.1 fA holds those currents to
-* their own size; 1 fA still stalled at the end of the slow internal count
-* at 1.32 V with the launch-gated capture.
-.option abstol=1e-16
+* too small" some 30 ns after such a launch. 1 fA holds those currents to
+* their own size.
+.option abstol=1e-15
 
 .param cext=5.0p coffset=0 cpad=0.3p code0=1 code1=1 code2=0 code3=0
 .param period=590n trst=2u tstart=12u tagain=1

@@ -301,9 +301,19 @@ With the launch-gated capture (section 1.12) the same slow run at 1.32 V
 stopped at 212.3 us, at the near-tie that ends the internal count. Hand
 runs of that deck ran through with abstol 1e-16 (141 and 126 counts,
 524 s), with the trapezoidal method (142 and 126 counts, 429 s) and with
-reltol 5e-5 (141 and 126 counts, 611 s). The macro decks now set
-``abstol=1e-16``, the tolerance that also ran through the stall of
-section 2.1.
+reltol 5e-5 (141 and 126 counts, 611 s). In the clean-clone sign-off run
+of commit 66eed84, with ``abstol=1e-16`` in every macro deck, the top and
+accuracy benches ran at every corner, but the sensitivity deck at slow
+stalled at 3.5 and 5.0 pF (72.4 and 170.4 us) and the cold-start deck at
+slow with 5.0 pF, where 1 fA had run through. The whole-conversion decks
+(top, accuracy and ``make convert``, through ``benches/conversion.spice``)
+now set 0.1 fA and the others keep 1 fA. With 1 fA the sensitivity deck at
+slow still stalled at 3.5 pF (139.1 us, in the second count) and ran
+through at 5.0 pF (4 counts), in single-bench runs after that sign-off
+run. Tolerances picked deck by deck do not cure these stalls. Their cause
+in the circuit is the slow resolution of the mutex at -40 C, which the
+launch-gated capture made more frequent in the macro decks, and it is not
+yet mended, so the slow sensitivity and cold-start points are failing.
 
 2.12 Stalls of the decision-offset bench
 ----------------------------------------

@@ -14,16 +14,22 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LINE = re.compile(r"^([0-9.]+) pF: N_ext (\d+)$")
+LINE = re.compile(r"^count_(low|high)\s*=\s*(\S+)$")
+FOLDER = re.compile(r"^(\w+?)_cext_([0-9.]+)p$")
+HALF_STEP_PF = 0.125
 
 
 def points(run):
     found = {}
-    for log in sorted(Path(run, "spec", "sensitivity").glob("*/command.log")):
-        corner = log.parent.name.split("_cext_")[0]
+    for log in sorted(Path(run, "spec", "sensitivity").glob("*/run.log")):
+        folder = FOLDER.match(log.parent.name)
+        if not folder:
+            continue
+        corner, cext = folder[1], float(folder[2])
         for line in log.read_text().splitlines():
             if match := LINE.match(line.strip()):
-                found.setdefault(corner, []).append((float(match[1]), int(match[2])))
+                cap = cext - HALF_STEP_PF if match[1] == "low" else cext + HALF_STEP_PF
+                found.setdefault(corner, []).append((cap, int(float(match[2]))))
     if not found:
         raise SystemExit(f"no sensitivity runs under {run}")
     return found
@@ -37,7 +43,7 @@ def main():
         axes.plot([c for c, _ in pairs], [n for _, n in pairs], "o-", label=corner, markersize=3)
     axes.set_xlabel("sensor capacitance (pF), 0.3 pF pad")
     axes.set_ylabel("N_ext (counts)")
-    axes.set_title("External count, schematic, 3.5 pF code", fontsize=9)
+    axes.set_title("External count, schematic", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
