@@ -23,33 +23,45 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the schematic with estimated wiring (no layout
-is drawn yet), from the `signoff run signoff/filtamp.toml` inside `.ci/run`
-in a clean clone of commit 83e3a4a. That run took 38 minutes (2293 s) on
-8 cores, over the 30-minute aim. No figure comes from the model, which is
-not built yet. The worst figure over the corners and points of each row is
-given, with where it occurs.
+The figures below come from the run folders of `signoff run
+signoff/filtamp.toml` inside `.ci/run` in a clean clone of commit 66eed84,
+read while that run was still going, and from the single-bench runs named
+with them. Every figure comes from the schematic with estimated wiring,
+except the core rows, which come from the extracted drawn core. No figure
+comes from the model, which is not built yet. That run cannot end green:
+the sensitivity deck at slow with 3.5 and 5.0 pF and the cold-start deck at
+slow with 5.0 pF stopped with "timestep too small", and with the
+tolerances of the next commit the sensitivity deck at slow with 3.5 pF still
+stops (Filtamp design notes, section 2.11). No clean-clone run of the last
+commit has been made. The previous clean-clone run (commit 83e3a4a) took
+38 minutes on 8 cores, over the 30-minute aim, and this one takes longer.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 5.30 pF | typ | met |
-| function | 4 to 6 pF | 4.77 to 5.83 pF | slow, fast | met |
-| counts_per_250ff | 4 or more | 4 counts | slow, 2.0, 3.5 and 5.0 pF | met, no margin |
-| error_after_trim | within 250 fF | -68 fF (range -68 to +49) | fast, 1.32 V, 2.0 pF | met, stretch 125 fF met too |
-| conversion_time, 5.0 pF | 220 us or less | 160.8 us | fast | met |
-| conversion_time_cold_high (project) | 220 us or less | 188.0 us | slow, -40 C, 1.32 V | met |
-| cold_start | 1 count or less | 0 counts | every corner, 2.0, 3.5 and 5.0 pF | met |
-| supply_current | 0.25 uA or less | 0.142 uA | typ | met |
-| standby_current | 500 nA or less | 82.7 nA | fast, 125 C | met, stretch 100 nA met too |
+| function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.90 pF | typ, code 4 | met |
+| function | 4 to 6 pF | 4.53 to 5.43 pF | slow, fast | met |
+| counts_per_250ff | 4 or more | 4 counts at 2.0 pF | slow | 3.5 and 5.0 pF at slow stalled, failing |
+| error_after_trim | within 250 fF | -79.2 fF (range -79.2 to +59.3) | | met where run |
+| conversion_time, 5.0 pF, code 4 | 220 us or less | 171.9 us | fast | met |
+| conversion_time_cold_high (project) | 220 us or less | 201.4 us | slow, -40 C, 1.32 V (hand run) | met |
+| cold_start | 1 count or less | 0 counts | every point that ran | slow 5.0 pF stalled, failing |
+| supply_current | 0.25 uA or less | 0.104 uA | typ | met |
+| standby_current | 500 nA or less | 84.3 nA | fast, 125 C | met, stretch 100 nA met too |
 | rail_leakage (project) | 5 nA or less | 6.51 nA | fast, code 0, rail at 1.32 V | open |
-| one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ, code 15, rail at 1.2 V | met |
-| capture_margin (project) | 1 ns or more | 287 ns | slow | met |
-| chain_k (project) | 16 to 29.8 counts/pF | 19.2 to 25.8 | slow, fast | met |
-| model_agreement, trim_code, mismatch, logic and flow rows | | not built | | open |
+| one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ, code 15 | met |
+| capture_margin (project) | 1 ns or more | 284.8 ns | slow | met |
+| chain_k (project) | 16.4 to 28.8 counts/pF | 17.4 to 22.6 | slow, fast (single-bench runs) | the slow run of the clean clone stalled, failing; 14.8 at ff, 125 C, 1.08 V |
+| trim_separation (project) | 6 counts or more | 10 counts | typ | met |
+| core_counts_per_250ff (extracted core) | 4 or more | 3 counts | typ and slow | open |
+| model, mismatch, trim_code, logic_bench and flow rows | | not built | | open |
 
-The external count against the sensor capacitance, from the sensitivity
-runs of the same sign-off run, is drawn in
-[doc/plots/counts.png](doc/plots/counts.png) by `doc/plots/plot_counts.py`.
+The trim picks code 3 at typ, 4 at fast and 2 at slow. The external count
+against the sensor capacitance, from the sensitivity runs of the same run
+(slow at 2.0 pF only), is drawn in [doc/plots/counts.png](doc/plots/counts.png)
+by `doc/plots/plot_counts.py`. The drawn core is in
+[doc/plots/layout.png](doc/plots/layout.png), drawn by
+`doc/plots/plot_layout.py`, and the crossings in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Use
 
