@@ -309,8 +309,8 @@ slow with 5.0 pF, where 1 fA had run through. The whole-conversion decks
 (top, accuracy and ``make convert``, through ``benches/conversion.spice``)
 now set 0.1 fA and the others keep 1 fA. With 1 fA the sensitivity deck at
 slow still stalled at 3.5 pF (139.1 us, in the second count) and ran
-through at 5.0 pF (4 counts), in single-bench runs after that sign-off
-run. Tolerances picked deck by deck do not cure these stalls. Their cause
+through at 5.0 pF (4 counts), and the cold-start deck at slow with 5.0 pF
+ran through (0 counts), in single-bench runs after that sign-off run. Tolerances picked deck by deck do not cure these stalls. Their cause
 in the circuit is the slow resolution of the mutex at -40 C, which the
 launch-gated capture made more frequent in the macro decks, and it is not
 yet mended, so the slow sensitivity and cold-start points are failing.
