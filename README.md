@@ -25,16 +25,17 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The figures below come from the run folders of `signoff run
 signoff/filtamp.toml` inside `.ci/run` in a clean clone of commit 66eed84,
-read while that run was still going, and from the single-bench runs named
-with them. Every figure comes from the schematic with estimated wiring,
-except the core rows, which come from the extracted drawn core. No figure
-comes from the model, which is not built yet. That run cannot end green:
-the sensitivity deck at slow with 3.5 and 5.0 pF and the cold-start deck at
-slow with 5.0 pF stopped with "timestep too small", and with the
-tolerances of the next commit the sensitivity deck at slow with 3.5 pF still
-stops (Filtamp design notes, section 2.11). No clean-clone run of the last
-commit has been made. The previous clean-clone run (commit 83e3a4a) took
-38 minutes on 8 cores, over the 30-minute aim, and this one takes longer.
+and from the single-bench runs named with them. Every figure comes from the
+schematic with estimated wiring, except the core rows, which come from the
+extracted drawn core. No figure comes from the model, which is not built
+yet. That run ended SIGNOFF FAIL after 57 minutes (3415 s) on 8 cores, over
+the 30-minute aim: the sensitivity deck at slow with 3.5 and 5.0 pF and the
+cold-start deck at slow with 5.0 pF stopped with "timestep too small", the
+chain bench's operating point failed at slow, and so the chain_load fault
+could not be judged. signoff/filtamp_core.toml was not reached. With the
+tolerances of the next commit the sensitivity deck at slow with 3.5 pF
+still stops (Filtamp design notes, section 2.11). No clean-clone run of the
+last commit has been made.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
