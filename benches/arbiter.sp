@@ -9,7 +9,10 @@ Arbiter capture hold and decisions
 
 * At ss, -40 C the mutex resolves a near-tie over a hundred ns on currents
 * of a few pA, which the default absolute tolerance of 1 pA cannot follow.
-.option abstol=1e-15
+* 1 TOhm from every node to ground, about 1 pA a node, gives the nodes that
+* only leakage holds at ss, -40 C a defined path: without it the operating
+* point at slow failed (Filtamp design notes, section 2.15).
+.option abstol=1e-15 rshunt=1e12
 
 * ---------------------------------------------------------------------------
 * Supplies and rails

@@ -64,8 +64,10 @@ Xend  avdd vlow_end  0 dp_end  ci_end  clk on off on off off on off off clr lost
 Xfdbl  vlow_in vlow_dbl  0 vlow_filter
 Xdbl  avdd vlow_dbl  0 dp_dbl  ci_dbl  clk on off on off off on off on  clr lost_dbl  filtamp_core
 
-* With dbl low the double-range plates float, and the operating point at
-* -40 C needs a start for them.
+* With dbl low a plate is tied to its node only while the node is high, and
+* the plates of low nodes and the inner nodes of the off switch stacks are
+* held by leakage alone, attoamperes at -40 C; the operating point there
+* needs a start for them.
 .nodeset v(xhigh.xsense.x1)=0 v(xhigh.xsense.s11)=0 v(xhigh.xsense.s12)=0 v(xhigh.xsense.x2)=0 v(xhigh.xsense.s21)=0 v(xhigh.xsense.s22)=0 v(xhigh.xsense.x3)=0 v(xhigh.xsense.s31)=0 v(xhigh.xsense.s32)=0 v(xhigh.xsense.x4)=0 v(xhigh.xsense.s41)=0 v(xhigh.xsense.s42)=0
 .nodeset v(xhigh.xref.x1)=0 v(xhigh.xref.s11)=0 v(xhigh.xref.s12)=0 v(xhigh.xref.x2)=0 v(xhigh.xref.s21)=0 v(xhigh.xref.s22)=0 v(xhigh.xref.x3)=0 v(xhigh.xref.s31)=0 v(xhigh.xref.s32)=0 v(xhigh.xref.x4)=0 v(xhigh.xref.s41)=0 v(xhigh.xref.s42)=0
 .nodeset v(xend.xsense.x1)=0 v(xend.xsense.s11)=0 v(xend.xsense.s12)=0 v(xend.xsense.x2)=0 v(xend.xsense.s21)=0 v(xend.xsense.s22)=0 v(xend.xsense.x3)=0 v(xend.xsense.s31)=0 v(xend.xsense.s32)=0 v(xend.xsense.x4)=0 v(xend.xsense.s41)=0 v(xend.xsense.s42)=0

@@ -18,8 +18,12 @@ Filtamp cold start: first reading after power-down against a warm one
 * is taken 1 us after its done.
 
 .control
+* The step is bounded at 10 ns: at ss, -40 C the mutex resolves a near-tie
+* over 20 to 30 ns, and a longer step across it gave Newton iterates that
+* ran to NaN, after which every shorter step failed too (Filtamp design
+* notes, section 2.15).
 stop when v(done) > 0.9
-tran 50n 600u 0 100n uic
+tran 50n 600u 0 10n uic
 let supply = v(rst_n)[length(time) - 1]
 let t_cold = time[length(time) - 1]
 delete all

@@ -28,8 +28,12 @@ Vstep_on     step_on 0 0
 * and below the lowest vdd.
 
 .control
+* The step is bounded at 10 ns: at ss, -40 C the mutex resolves a near-tie
+* over 20 to 30 ns, and a longer step across it gave Newton iterates that
+* ran to NaN, after which every shorter step failed too (Filtamp design
+* notes, section 2.15).
 stop when v(sel_int) > 0.9
-tran 50n 300u 0 100n uic
+tran 50n 300u 0 10n uic
 let last = length(time) - 1
 if v(sel_int)[last] lt 0.9
   echo Error: the first external count did not end

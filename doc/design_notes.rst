@@ -141,6 +141,30 @@ the tie left the mutex at 0.35 and 0.41 V 110 ns after the launch, because
 it resolves on subthreshold currents at 0.75 V, and the capture still held
 a clean level.
 
+1.13 Floating double-range plates
+---------------------------------
+
+While ``dbl`` is low, each double-range plate and the two inner nodes of its
+off switch stack were held only by the leakage of that stack, attoamperes
+at ss, -40 C. The chain bench needed nodesets at 0 V to find its operating
+point at slow, and with 1 TOhm from every node to ground in place of the
+nodesets it stopped with "timestep too small" at 3.57 us. A minimum PMOS
+(0.15/0.13 um) from each chain node to its plate, gate on ``dbl``, now
+holds the plate at the node whenever the node is high, so the plate carries
+no charge while ``dbl`` is low; in the double range the PMOS is off and the
+NMOS stack grounds the plate as before. The plate's junctions and the
+PMOS's own now switch with the node. The chain bench reads k = 16.47
+counts/pF at slow (C_sw = 23.22 fF), 20.24 at typ and 21.50 at fast
+(``signoff sim signoff/filtamp.toml chain --corner C``, nodesets kept),
+against 17.3, 21.3 and 22.6 with the floating plates (section 1.10 and a
+hand run with KLU, section 2.14): the tie costs about 5 % of k and leaves
+0.4 % over the 16.4 floor at slow. The drawn core holds the eight tie PMOS
+in the PMOS row beside the inverter pairs, each gate run down to the
+``dbl`` bar and each source taken to the plate riser on metal 3. DRC and
+LVS pass, the extracted wiring is 465.8 fF (458.9 fF before), and the area
+is unchanged at 4493 um^2 (``signoff run signoff/filtamp_core.toml --only
+drc,lvs,pex``).
+
 2. Simulation
 =============
 
@@ -310,10 +334,8 @@ slow with 5.0 pF, where 1 fA had run through. The whole-conversion decks
 now set 0.1 fA and the others keep 1 fA. With 1 fA the sensitivity deck at
 slow still stalled at 3.5 pF (139.1 us, in the second count) and ran
 through at 5.0 pF (4 counts), and the cold-start deck at slow with 5.0 pF
-ran through (0 counts), in single-bench runs after that sign-off run. Tolerances picked deck by deck do not cure these stalls. Their cause
-in the circuit is the slow resolution of the mutex at -40 C, which the
-launch-gated capture made more frequent in the macro decks, and it is not
-yet mended, so the slow sensitivity and cold-start points are failing.
+ran through (0 counts), in single-bench runs after that sign-off run. Tolerances picked deck by
+deck did not cure these stalls, and section 2.14 follows them further.
 
 2.12 Stalls of the decision-offset bench
 ----------------------------------------
@@ -333,6 +355,134 @@ counts/pF on a +3 sigma die at slow (17.4 nominal).
 
 The chain bench holds its lower rail 30 mV above V_low, because at V_low
 itself every launch is a near-tie and the run stalled. The double-range
-plates and their off switch stacks float while ``dbl`` is low, and the
+plates and their off switch stacks floated while ``dbl`` was low, and the
 operating point at -40 C failed until they got nodesets at 0 V. At tt,
--40 C, 1.32 V with bcs passives the bench still stops at about 5.0 us.
+-40 C, 1.32 V with bcs passives the bench stopped at about 5.0 us. With the
+plates tied (section 1.13) it runs there (k = 25.13 counts/pF), and its
+operating point fails at ss with bcs passives (``signoff sim
+mk/crossings.toml chain --corner CROSSING``).
+
+2.14 Linear solver and voltage tolerance at ss, -40 C
+-----------------------------------------------------
+
+Two kinds of stop were met. The first names a node, always ``avdd``, with
+the step at 6.25e-20 s: the arbiter bench at ss with bcs passives (8.09 us)
+and at tt, -40 C, 1.32 V (1.60 us, a race won by 150 mV, not a near-tie),
+the chain bench's operating point at slow, and about one offset sample in
+three. ``avdd`` sits behind 2 Ohm, so Newton's iterates there moved by tens
+of microamperes, far from any solution. In hand runs of the arbiter deck at
+those two crossings the stop came and went with abstol (1e-12 and 1e-14 ran,
+1e-13 and 1e-15 stopped), with the level shifter moved to the source side
+of the 2 Ohm resistor, or with that resistor at 1 mOhm, and a maximum step
+of 2 or 5 ns, itl4 100 and the Sparse 1.3 solver named outright did not cure
+it. With the KLU solver (``.option klu``) the arbiter bench ran at all five
+crossings (capture hold 284.8 to 291.0 ns, no wrong decision), all four
+tolerances ran at both failing crossings, and the chain bench ran at slow
+(k = 17.3 counts/pF) and at tt, -40 C, 1.32 V (26.4), in about half the CPU
+time of the arbiter deck. Two offset samples that still stopped with KLU
+(9 and 15, at 1.30 and 1.60 us with abstol 1e-14 and 1e-15, with itl4 100
+and with a 1 mOhm supply resistor) ran through with
+vntol 1e-8, with trtol 1 and with maxord 1, the last two at twice the CPU.
+
+The second kind names no cause (step at 1.25e-19 s) and comes in the macro
+decks at slow, after a near-tie of the mutex. The mutex then resolves over
+20 to 30 ns from about 0.45 V on both sides while the steps grow to 7.5 ns,
+and no node but the mutex, its decision inverter and its dummy moves. Hand
+runs of the decks as sign-off wrote them gave:
+
+====================================  =========================  =========================  =======================
+Setting                               sensitivity, slow, 3.5 pF  top, slow, -40 C, 1.32 V   coldstart, slow, 5.0 pF
+====================================  =========================  =========================  =======================
+Sparse 1.3, abstol 1e-15 (top 1e-16)  stop at 139.09 us          ran (sign-off of 66eed84)  ran (single bench)
+Sparse 1.3, rshunt 1e15               ran, 65 and 70             not run                    not run
+Sparse 1.3, plates removed            ran, 69 and 74             not run                    not run
+KLU                                   stop at 72.42 us           not run                    not run
+KLU, vntol 1e-8                       ran, 65 and 70             stop at 212.29 us          stop at 298.97 us
+KLU, rshunt 1e15                      ran, 65 and 70             stop at 212.29 us          ran, 0 counts
+KLU, plates removed                   ran, 69 and 74             stop at 220.49 us          ran, 0 counts
+KLU, PMOS across each plate           not run                    ran, 134 and 120           ran, 0 counts
+====================================  =========================  =========================  =======================
+
+The counts are the two external counts of the sensitivity deck and the
+two counts of the top deck. With vntol 1e-8 and with rshunt 1e15 the top
+deck stopped at the same time to five digits, so neither setting changes
+the path up to that point.
+
+The double-range plates floated while ``dbl`` was low, held only by the
+leakage of their off stacks, attoamperes at ss, -40 C, and a PMOS across
+each plate now ties it (section 1.13). KLU cured some stops and brought
+others: with it the leakage deck's operating point at slow failed at 3 of
+its 6 settings, the chain bench at slow with the tied plates stopped at
+2.97 us, and the arbiter bench at slow with vntol 1e-8 stopped at 12.81 us.
+Section 2.15 finds what both kinds of stop are, and every configuration
+keeps the Sparse 1.3 solver (``method=gear reltol=1e-4``).
+
+2.15 NaN in Newton's iterates
+-----------------------------
+
+With ``set ngdebug`` added to a hand run of the slow sensitivity deck at
+5.0 pF and 1.08 V (the deck as sign-off wrote it, with Sparse 1.3),
+ngspice printed "non-convergence, node avdd is nan" ten times and stopped
+at 84.8266 us with the step at 1.25e-19 s. Both kinds of stop in section
+2.14 are this: an iterate of a step runs to NaN, the convergence test then
+names the first node it reads (``avdd``) or, when a later iterate is NaN
+throughout, no cause, and every retry from there fails down to the
+smallest step. ``show all`` after the stop listed every device current as
+NaN, so the run does not say which device gave the first NaN. At that
+point the mutex had been resolving a near-tie for 35 ns from 0.31 and
+0.45 V, with steps grown to 13.5 ns, and the stack midpoints of both
+chains sat past their rails, where only their off devices hold them
+(``m2`` at -0.30 V, ``p1`` at 1.25 V on a 0.74 V rail). The same stop came
+at the same time with trtol 1, with vntol 1e-8 and with itl4 100. With the
+XSPICE input step limits at 10 V (``convstep``, ``convabsstep``) the
+cold-start stop in the table below stayed at 225.98 us, so the bridges to
+the sequencer are not its cause either.
+
+What each setting did, in runs of the decks as sign-off wrote them (hand
+runs with the signoff .spiceinit, one thread each):
+
+==========================================  ==============================  ==============================  ==============================
+Setting                                     sensitivity, slow, 5.0 pF,      sensitivity, slow, 3.5 pF,      coldstart, slow, 5.0 pF
+                                            1.08 V                          1.32 V
+==========================================  ==============================  ==============================  ==============================
+steps up to 100 ns, as committed before     stop at 84.83 us                stop at 174.49 us               stop at 225.84 us
+1 TOhm from every node (``rshunt=1e12``)    ran, 87 and 91                  ran, 94 and 100                 stop at 225.98 us
+step at most 10 ns                          ran, 87 and 91                  ran, 94 and 100                 ran, 0 counts
+both                                        ran, 87 and 91                  stop at 173.89 us               ran, 0 counts
+kit's rhigh in V_low filter as ideal 100 k  not run                         not run                         stop at 85.39 us (1 TOhm on)
+==========================================  ==============================  ==============================  ==============================
+
+The chain bench at typ gave the same picture in 30-second runs: with
+1 TOhm from every node it stopped at 1.79 us, with 1 TOhm and the KLU
+solver at 2.38 us, with 1 TOhm and a 10 ns step at 1.20 us, and it ran
+with no shunt, and with 1 TOhm together with maxord 1, with gmin 1e-15 or
+with the V_low filter's rhigh as an ideal resistor (k 20.24, 20.05, 20.23
+and 20.23 counts/pF). No setting cures it everywhere, and the cause inside
+the models is not found.
+
+Each deck therefore keeps the one setting under which the most of the
+points it runs in sign-off ran, in single-bench runs (``signoff sim
+signoff/filtamp.toml BENCH --corner C``) of this state of the design:
+
+- sensitivity and coldstart: step at most 10 ns. Every cold-start point ran
+  at every corner (0 counts), and every sensitivity point ran at slow
+  (4 to 7 counts per 250 fF) and at fast, but at typ the point 2.0 pF at
+  1.32 V stopped at 65.9 us. With 100 ns steps the slow sensitivity points
+  at 5.0 pF, 1.08 V and 3.5 pF, 1.32 V and the slow cold start at 5.0 pF
+  had stopped.
+- top and accuracy (``benches/conversion.spice``): steps up to 100 ns, as
+  before, with which both top runs and the accuracy bench ran at every
+  corner. With 10 ns the slow top run stopped at 85.99 us.
+- chain: no shunt, and nodesets at 0 V on the plates and switch stacks
+  for the operating point (section 1.13); it ran at slow, typ and fast.
+- arbiter: 1 TOhm from every node to ground, about 1 pA a node at these
+  supplies, without which the operating point at slow failed; it ran at
+  slow, typ and fast.
+- leakage and standby: neither, since their figures are picoamperes; both
+  ran at every corner.
+
+The offset bench (typ, 30 samples) still stops in 4 samples of 30 (sample
+14 at 1.30 us, node ``avdd``), and the extracted core's bench at slow with
+3.5 pF at 41.2 us. These settings were found by trial on one state of the
+design, and any change to a circuit or a deck can move a stop to another
+point; the sign-off run shows where they stand.

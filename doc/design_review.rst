@@ -186,7 +186,8 @@ corners and crossings. The findings and their cover are listed below.
        external count rises 3 counts per 250 fF, against 4.
      - serious
      - Not fixed. The chain bench now measures k on the core itself and
-       reads 14.8 there. The leakage and charge analysis and the next
+       reads 14.0 there with the tied plates (14.8 before, design notes,
+       section 1.13). The leakage and charge analysis and the next
        attempt are in the design notes, section 1.10.
      - Row ``counts_per_250ff_supply`` (2.0 pF, 1.08 and 1.32 V, every
        corner), pending; ``chain`` bench with ``--at vdd=1.08`` at fast.
@@ -221,10 +222,15 @@ corners and crossings. The findings and their cover are listed below.
    * - C5
      - Macro decks stalled and were rescued by a runner.
      - serious
-     - Stalls traced to a near-tie at 1 pA tolerance and to V_low still
-       rising at the first charge (design notes, sections 2.1 and 2.11).
-       top, coldstart, standby and sensitivity are plain decks, the
-       runner is gone.
+     - Stalls traced to a near-tie at 1 pA tolerance, to V_low still
+       rising at the first charge, and to Newton iterates that run to NaN
+       (design notes, sections 2.1, 2.11 and 2.15); the double-range plates
+       are tied while unused (section 1.13). top, coldstart, standby and
+       sensitivity are plain decks, the runner is gone, and each deck keeps
+       one step setting at every corner. The NaN stops are not cured: the
+       sensitivity deck at typ with 2.0 pF and 1.32 V, 4 of 30 offset
+       samples and the extracted core at slow with 3.5 pF still stop, and
+       are listed in signoff/pending.
      - Every macro bench at every corner in the sign-off run.
    * - C6
      - A conversion cost 222 to 311 CPU-seconds and CI 52 to 69 minutes.

@@ -21,6 +21,7 @@ CHAIN = dict(
     pmos=(0.15, 0.35),     # XPk1, XPk2 and the end dummies
     nmos=(0.3, 0.13),      # XNk1, XNk2 and the end dummies
     switch=(0.3, 0.13),    # XSk1 to XSk3
+    tie=(0.15, 0.13),      # XB1 to XB4
     load=1.15,             # XC1 to XC3, square; None leaves them out
     double=1.75,           # XD1 to XD4, square
 )
@@ -572,6 +573,7 @@ def build_chain(name):
                           (("pmos", "pmos"), ("nmos", "nmos"), ("nmos", "switch")))
     p_width, n_width, s_width = (g["active"].width() for g in (pmos, nmos, switch))
     p_height, n_height, s_height = (g["active"].height() for g in (pmos, nmos, switch))
+    t_width = mos_geometry("pmos", *CHAIN["tie"])["active"].width()
     p_gate = pmos["poly"].center().x - pmos["active"].left
     n_gate = nmos["poly"].center().x - nmos["active"].left
     double = mim_drawn(CHAIN["double"])
@@ -616,7 +618,7 @@ def build_chain(name):
     box(cell, "nwell", left_end - 0.31, p_y - 0.31, right_end + 0.31, vsup_y + 0.5 + 0.31)
 
     # end dummies, gates and both strips on their own rail
-    for x in (stages[0] - 1.34, stages[3] + 2 * (p_width + 0.25)):
+    for x in (stages[0] - 1.34, stages[3] + 2 * (p_width + 0.25) + t_width + 0.25):
         for kind, size, row_y, rail_y, height in (("pmos", CHAIN["pmos"], p_y, vsup_y, p_height),
                                                   ("nmos", CHAIN["nmos"], n_y, vss_y, n_height)):
             offset = 0.0 if kind == "pmos" else p_gate - n_gate
@@ -678,6 +680,18 @@ def build_chain(name):
         x_node = devices[0]["left"]
         box(cell, "metal1", x_node - 0.16, s_y, x_node + 0.16, s_y + s_height)
         stack(cell, x_node, s_y + s_height / 2, 1, 4)
+
+        # plate tie beside the inverter: drain on the output, gate down to the dbl bar
+        tie = place_mos(cell, "pmos", CHAIN["tie"], x + 2 * (p_width + 0.25), p_y)
+        tie_y = p_y + tie["height"] / 2
+        box(cell, "metal1", p1["right"] - 0.08, p_y + 0.02, tie["left"] + 0.08, p_y + p_height - 0.02)
+        box(cell, "poly", tie["gate"] - tie["length"] / 2, dbl_y, tie["gate"] + tie["length"] / 2, p_y)
+        box(cell, "poly", tie["gate"] - 0.15, dbl_y - 0.15, tie["gate"] + 0.15, dbl_y + 0.15)
+        square(cell, "cont", tie["gate"], dbl_y, 0.16)
+        box(cell, "metal1", tie["right"] - 0.16, p_y, tie["right"] + 0.16, p_y + tie["height"])
+        stack(cell, tie["right"], tie_y, 1, 3, horizontal=True)
+        box(cell, "metal3", x_node - 0.145, tie_y - WIRE / 2, tie["right"] + 0.145, tie_y + WIRE / 2)
+        square(cell, "via3", x_node, tie_y, VIA)
 
         # MIMs: double-range, then the load on inner nodes
         mims = [(x + 0.6, double, "x")]

@@ -23,43 +23,45 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The figures below come from the run folders of `signoff run
-signoff/filtamp.toml` inside `.ci/run` in a clean clone of commit 66eed84,
-and from the single-bench runs named with them. Every figure comes from the
-schematic with estimated wiring, except the core rows, which come from the
-extracted drawn core. No figure comes from the model, which is not built
-yet. That run ended SIGNOFF FAIL after 57 minutes (3415 s) on 8 cores, over
-the 30-minute aim: the sensitivity deck at slow with 3.5 and 5.0 pF and the
-cold-start deck at slow with 5.0 pF stopped with "timestep too small", the
-chain bench's operating point failed at slow, and so the chain_load fault
-could not be judged. signoff/filtamp_core.toml was not reached. With the
-tolerances of the next commit the sensitivity deck at slow with 3.5 pF
-still stops (Filtamp design notes, section 2.11). No clean-clone run of the
-last commit has been made.
+The figures below come from single-bench runs (`signoff sim
+signoff/filtamp.toml BENCH --corner C`, and `signoff/filtamp_core.toml`
+for the core rows) of the design as committed with this table. Every
+figure comes from the schematic with estimated wiring, except the core
+rows, which come from the extracted drawn core. No figure comes from the
+model, which is not built yet. ngspice stops with a NaN in Newton's
+iterates at some points of the slow corner and elsewhere; each deck keeps
+the step setting under which the points it runs in sign-off ran, and the
+points that still stop are listed below and in signoff/pending (Filtamp
+design notes, section 2.15). The clean-clone sign-off run of this state is
+recorded in the closing paragraph of this section.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.90 pF | typ, code 4 | met |
-| function | 4 to 6 pF | 4.53 to 5.43 pF | slow, fast | met |
-| counts_per_250ff | 4 or more | 4 counts at 2.0 pF | slow | 3.5 and 5.0 pF at slow stalled, failing |
-| error_after_trim | within 250 fF | -79.2 fF (range -79.2 to +59.3) | | met where run |
-| conversion_time, 5.0 pF, code 4 | 220 us or less | 171.9 us | fast | met |
-| conversion_time_cold_high (project) | 220 us or less | 201.4 us | slow, -40 C, 1.32 V (hand run) | met |
-| cold_start | 1 count or less | 0 counts | every point that ran | slow 5.0 pF stalled, failing |
-| supply_current | 0.25 uA or less | 0.104 uA | typ | met |
-| standby_current | 500 nA or less | 84.3 nA | fast, 125 C | met, stretch 100 nA met too |
-| rail_leakage (project) | 5 nA or less | 6.51 nA | fast, code 0, rail at 1.32 V | open |
+| function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.95 pF | typ, code 4 | met |
+| function | 4 to 6 pF | 4.51 to 5.47 pF | slow, fast | met |
+| counts_per_250ff | 4 or more | 4 counts | slow, 2.0, 3.5 and 5.0 pF | met |
+| counts_per_250ff_supply (project) | 4 or more | 4 counts | ff, 125 C, 1.08 V, by rounding | open: typ, 2.0 pF, 1.32 V stops (NaN) |
+| error_after_trim | within 250 fF | -85.5 fF | typ, 1.08 V | met, stretch 125 fF met too |
+| conversion_time, 5.0 pF, code 4 | 220 us or less | 165.4 us | fast | met |
+| conversion_time_cold_high (project) | 220 us or less | 193.7 us | slow, -40 C, 1.32 V | met |
+| conversion_time_trimmed (project) | 220 us or less | 177.8 us | slow, 1.32 V | met |
+| cold_start | 1 count or less | 0 counts | every corner and capacitance | met |
+| supply_current | 0.25 uA or less | 0.105 uA | typ | met |
+| standby_current | 500 nA or less | 84.9 nA | fast, 125 C | met, stretch 100 nA met too |
+| rail_leakage (project) | 5 nA or less | 7.22 nA | fast, code 3, rail at 1.32 V | open |
 | one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ, code 15 | met |
-| capture_margin (project) | 1 ns or more | 284.8 ns | slow | met |
-| chain_k (project) | 16.4 to 28.8 counts/pF | 17.4 to 22.6 | slow, fast (single-bench runs) | the slow run of the clean clone stalled, failing; 14.8 at ff, 125 C, 1.08 V |
-| trim_separation (project) | 6 counts or more | 10 counts | typ | met |
-| core_counts_per_250ff (extracted core) | 4 or more | 3 counts | typ and slow | open |
+| capture_margin (project) | 1 ns or more | 284.3 ns | slow | met |
+| chain_k (project) | 16.4 to 28.8 counts/pF | 16.47 to 21.50 | slow, fast | met; 14.03 at ff, 125 C, 1.08 V (crossing) |
+| trim_separation (project) | 6 counts or more | 8 counts | typ | met |
+| offset_sigma (project) | 15 mV or less | not measured | typ, 4 of 30 samples stop (NaN) | open |
+| cint_group_mismatch (project) | within 20 fF, 3 sigma | -7.2 fF | typ | met |
+| core_counts_per_250ff (extracted core) | 4 or more | 2 counts | typ and slow | open |
 | model, mismatch, trim_code, logic_bench and flow rows | | not built | | open |
 
 The trim picks code 3 at typ, 4 at fast and 2 at slow. The external count
-against the sensor capacitance, from the sensitivity runs of the same run
-(slow at 2.0 pF only), is drawn in [doc/plots/counts.png](doc/plots/counts.png)
-by `doc/plots/plot_counts.py`. The drawn core is in
+against the sensor capacitance is drawn in
+[doc/plots/counts.png](doc/plots/counts.png) by `doc/plots/plot_counts.py`,
+from an earlier run. The drawn core is in
 [doc/plots/layout.png](doc/plots/layout.png), drawn by
 `doc/plots/plot_layout.py`, and the crossings in
 [doc/crossings.rst](doc/crossings.rst).
