@@ -483,6 +483,11 @@ signoff/filtamp.toml BENCH --corner C``) of this state of the design:
 
 The offset bench (typ, 30 samples) still stops in 4 samples of 30 (sample
 14 at 1.30 us, node ``avdd``), and the extracted core's bench at slow with
-3.5 pF at 41.2 us. These settings were found by trial on one state of the
-design, and any change to a circuit or a deck can move a stop to another
+3.5 pF at 41.2 us. The planted chain_load fault (all three inner loads at
+the double-range size) reads 15.2 counts/pF at typ, a clear miss, but its
+chain bench stops at slow (operating point) and at fast (NaN at 1.19 us),
+so sign-off cannot count it as caught; it is listed in signoff/pending. A
+start from rest with ``uic`` in place of the operating point made every
+corner of the unfaulted chain bench stop at its first time point. These
+settings were found by trial on one state of the design, and any change to a circuit or a deck can move a stop to another
 point; the sign-off run shows where they stand.

@@ -32,15 +32,22 @@ model, which is not built yet. ngspice stops with a NaN in Newton's
 iterates at some points of the slow corner and elsewhere; each deck keeps
 the step setting under which the points it runs in sign-off ran, and the
 points that still stop are listed below and in signoff/pending (Filtamp
-design notes, section 2.15). The clean-clone sign-off run of this state is
-recorded in the closing paragraph of this section.
+design notes, section 2.15).
+
+The clean-clone run of `.ci/run` on commit aa1dff6 (the circuit and decks
+of this table) took 44 minutes (2652 s) on 8 cores, over the 30-minute
+aim. Its spec check of signoff/filtamp.toml ended OPEN with the figures of
+this table, every miss on the open list, but the faults check failed: the
+planted chain_load fault misses at typ and stops at slow and fast, so
+sign-off finds no row that went from pass to fail. That fault is now on
+the open list, and signoff/filtamp_core.toml was not reached in that run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.95 pF | typ, code 4 | met |
 | function | 4 to 6 pF | 4.51 to 5.47 pF | slow, fast | met |
 | counts_per_250ff | 4 or more | 4 counts | slow, 2.0, 3.5 and 5.0 pF | met |
-| counts_per_250ff_supply (project) | 4 or more | 4 counts | ff, 125 C, 1.08 V, by rounding | open: typ, 2.0 pF, 1.32 V stops (NaN) |
+| counts_per_250ff_supply (project) | 4 or more | not measured in sign-off: typ, 2.0 pF, 1.32 V stops (NaN); the other points 4 to 7 counts | 4 by rounding at ff, 125 C, 1.08 V | open |
 | error_after_trim | within 250 fF | -85.5 fF | typ, 1.08 V | met, stretch 125 fF met too |
 | conversion_time, 5.0 pF, code 4 | 220 us or less | 165.4 us | fast | met |
 | conversion_time_cold_high (project) | 220 us or less | 193.7 us | slow, -40 C, 1.32 V | met |
