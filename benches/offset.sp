@@ -39,13 +39,12 @@ vrun   run_s  0  pwl(0 0 1000.5n 0 1001.5n {vdd})
 rrun   run_s  run  1k
 vclr   clr_s  0  pwl(0 {vdd} 1000.5n {vdd} 1001.5n 0)
 rclr   clr_s  clr  1k
-vdbl   dbl_s  0  0
-rdbl   dbl_s  dbl  1k
 
 * ---------------------------------------------------------------------------
 * Launch drivers, chains, arbiter and level shifter
 * ---------------------------------------------------------------------------
-* Launch gate and inverters as in the core, with its wiring estimates
+* Launch gate and inverters as in the core, with the wiring of the extracted
+* core on its nets (mean of both sides where they differ)
 
 XMlnp1 launch_b clk avdd     avdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMlnp2 launch_b run avdd     avdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -56,18 +55,18 @@ XMlsn  launch_s launch_b 0    0    sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.1
 XMlrp  launch_r launch_b avdd avdd sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMlrn  launch_r launch_b 0    0    sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-Xsense launch_s out_s vs 0 dbl delay_chain
-Xref   launch_r out_r vr 0 dbl delay_chain
+Xsense launch_s out_s vs 0 delay_chain
+Xref   launch_r out_r vr 0 delay_chain
 Xarb   out_s out_r lost vlow 0 clr launch_b arbiter
 Xshift lost finish vlow avdd 0 level_shift
 
-Cw_vs     vs       0  25f
-Cw_vr     vr       0  25f
-Cw_ls     launch_s 0  2f
-Cw_lr     launch_r 0  2f
-Cw_os     out_s    0  3f
-Cw_or     out_r    0  3f
-Cw_launch launch_b 0  2f
+Cw_vs     vs       0  40f
+Cw_vr     vr       0  19f
+Cw_ls     launch_s 0  14f
+Cw_lr     launch_r 0  14f
+Cw_os     out_s    0  8f
+Cw_or     out_r    0  8f
+Cw_launch launch_b 0  15f
 Cw_finish finish   0  5f
 
 .save v(lost) v(vs) v(vr)

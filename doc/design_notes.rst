@@ -7,7 +7,8 @@ Filtamp design notes
 ======================
 
 Each note gives a failure met while the first cut was built, its cause and
-its fix. Figures are from the schematic with estimated wiring.
+its fix. Figures up to section 1.13 are from the schematic with estimated
+wiring, and later ones from the extracted drawn core where they say so.
 
 1. Circuits
 ===========
@@ -125,8 +126,8 @@ The extracted core still reads 44 and 47 counts at 3.375 and 3.625 pF
 (3 counts per 250 fF) where the schematic without wiring reads 90 and 96
 (``signoff sim signoff/filtamp_core.toml core --corner typ --at cext=3.5p``).
 The inner-node MIMs (about 2 fF each) and part of the wiring must go, and
-the output wiring must be budgeted at 9 fF rather than 3 fF. Until then the
-macro benches run the schematic core with estimated wiring.
+the output wiring must be budgeted at 9 fF rather than 3 fF. Section 1.14
+takes both steps.
 
 1.12 Capture hold
 -----------------
@@ -164,6 +165,54 @@ in the PMOS row beside the inverter pairs, each gate run down to the
 LVS pass, the extracted wiring is 465.8 fF (458.9 fF before), and the area
 is unchanged at 4493 um^2 (``signoff run signoff/filtamp_core.toml --only
 drc,lvs,pex``).
+
+1.14 Chain loads and the double-range pair
+------------------------------------------
+
+With the plates tied (section 1.13), each double-range plate carried 2.2 to
+2.5 fF of drawn wiring and followed its node, and the node itself carried
+4.1 fF, so the drawn wiring added about 25 fF to each chain's 23 fF and the
+extracted core read 2 to 3 counts per 250 fF. The chain is now four plain
+stacked inverters with no explicit load. The inner-node MIMs, the plates,
+their ties and their switch stacks are gone, and each inner node carries
+1.3 fF of wiring. The double range is a second chain pair that joins the
+rails only while ``dbl`` is high. Its supplies come from ``vs`` and ``vr``
+through headers, its inputs from a NOR of ``launch_b`` and ``dbl_b``, and
+while ``dbl`` is low a clamp grounds each supply and the NOR holds each
+input low, so none of its nodes floats. The first header, a 1/0.13 um PMOS
+with Vgs = 0, leaked 15 nA from the rail at ff, 125 C (chain bench
+``leak_na`` 20.7 nA). Two 0.15/2 um PMOS in series leak 0.075 nA there and
+pass 89 nA with 50 mV across them at ss, -40 C, 0.75 V, far above the mean
+current of the second chain (hand DC runs of the devices alone).
+
+On the extracted core the chain bench reads k = 18.48 counts/pF at slow,
+21.70 at typ and 22.74 at fast (C_sw 21.4, 22.6 and 23.9 fF), and 35.3 fF
+of switched capacitance at typ with ``dbl`` high, 1.57 times the single
+range (``signoff run signoff/filtamp.toml``, with the arbiter of section
+1.15). The core bench reads 5 counts per
+250 fF at typ at 2.0, 3.5 and 5.0 pF (``signoff sim
+signoff/filtamp_core.toml core --corner typ``). The chain outputs carry
+7.3 fF (``out_s``) and 8.2 fF (``out_r``) and the launch nets 17.3 and
+13.2 fF, an imbalance of the drawn core that the trim takes up at the trim
+point and that is not yet removed.
+
+1.15 Supply current and the arbiter wiring
+------------------------------------------
+
+The first top run on the extracted core drew 0.269 uA at typ against the
+0.25 uA limit, because every arbiter net that switches each cycle is drawn
+from ``vlow``, and the arbiter's wiring came to 249 fF in all (``ck``
+alone 25 fF, since the strobe buffer sat at the far end of the row from the
+enable gate). The arbiter is now drawn with the mutex at the left end and
+the strobe, the enable and the capture in signal order after it, which
+brought its wiring to 207 fF and the current to 0.2515 uA (``signoff sim
+signoff/filtamp.toml top --corner typ``). The strobe MIM is now the minimum
+(1.3 um2), since ``done`` carries about 6 fF of wiring of its own, and the
+NOR gates of the double-range launch are halved, which takes about 6 fF
+off ``vlow`` and 1 fF off ``launch_b`` each cycle. The current is then
+0.2465 uA at typ (``signoff run signoff/filtamp.toml``), 1.4 % under the
+limit. The launch nets (about 50 fF from ``avdd`` each cycle) and the
+arbiter's clocked nets are the largest parts that are left.
 
 2. Simulation
 =============
@@ -475,6 +524,9 @@ signoff/filtamp.toml BENCH --corner C``) of this state of the design:
   corner. With 10 ns the slow top run stopped at 85.99 us.
 - chain: no shunt, and nodesets at 0 V on the plates and switch stacks
   for the operating point (section 1.13); it ran at slow, typ and fast.
+  On the extracted core of section 1.14 its operating point failed at slow
+  without a shunt, so the chain bench now has 1 TOhm from every node, with
+  which it ran at slow, typ and fast.
 - arbiter: 1 TOhm from every node to ground, about 1 pA a node at these
   supplies, without which the operating point at slow failed; it ran at
   slow, typ and fast.
@@ -491,3 +543,47 @@ start from rest with ``uic`` in place of the operating point made every
 corner of the unfaulted chain bench stop at its first time point. These
 settings were found by trial on one state of the design, and any change to a circuit or a deck can move a stop to another
 point; the sign-off run shows where they stand.
+
+2.16 Cause of the NaN
+---------------------
+
+The NaN of section 2.15 comes from Newton's iterates running away within
+one time step while a mutex and its capture latch resolve. Newton cycles
+for 20 to 45 iterations and then jumps (0.4 V, 5.4 V, 6 kV, 4e7 V), and the
+junction current of PSP103 is NaN at a forward bias of about 1e7 V. The
+kit's PSP103 has no voltage limiting, ``itl4`` had no effect in this ngspice
+build (the same runs with 1, 2, 4 and 100), and ``gmin`` does not reach the
+model, whose own is fixed at 1e-15. ngspice evaluates an OSDI device at the
+last iterate on every retry, where a built-in device has a predictor, so
+once an iterate holds NaN every retry starts from it, down to the smallest
+step. Settings that change Newton's path only move the stop.
+
+This was found with a pass-through wrapper around the kit's compiled
+PSP103, kept outside the project, that checks every evaluation for values
+that are not finite. With it loaded the chain bench stopped at the same
+time as without it. The first NaN came from an NMOS of the strobe NAND in
+the chain bench at typ with 1 TOhm shunts (state of section 1.13 without
+the ties), from an NMOS of a double-range switch stack in offset sample 14,
+and from an NMOS of the extracted core at slow with 3.5 pF. The same
+wrapper with every terminal voltage held within 10 V of ground ran all
+three through: the chain's k was unchanged to four digits, all 30 offset
+samples ran (24 of the 26 that had run before gave the same offset, and two
+moved by one 0.25 mV step of the bisection), and the core read 33 and 35
+counts. The cure belongs in the simulator's OSDI load, in the kit's model
+or in the simulator set-up of the sign-off tool, none of which the project
+changes, so the decks keep the settings of section 2.15 and every point
+that still stops is recorded with its time.
+
+On the extracted core of section 1.14 the stops came at more points. In
+its sign-off run the top deck stopped at slow (96.06 us, and 124.5 us at
+-40 C, 1.32 V), the sensitivity deck at slow with 3.5 and 5.0 pF, the
+cold-start deck at slow with 3.5 and 5.0 pF, the accuracy conversions at
+slow at both supplies, the arbiter deck at slow (2.78 us), the core bench
+at slow with 2.0 and 5.0 pF, and 11 of the 30 offset samples. The wrapper
+ran the sensitivity points at 1.08 V, the cold-start, accuracy and arbiter
+points and the offset samples through. Hand runs of the slow top deck with
+steps of at most 30 ns and of the slow core bench with at most 10 ns ran
+too, and the same top deck with at most 10 ns stopped at 173.3 us. The
+slow top run at -40 C, 1.32 V and the slow sensitivity point at 5.0 pF,
+1.32 V were not rerun. These figures stand in for the stopped points in
+signoff/pending.

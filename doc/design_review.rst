@@ -323,3 +323,65 @@ findings and their cover are listed below.
      - The layout fault is aimed at LVS, the circuit faults at the chain,
        leakage and logic benches. CI still runs longer than 30 minutes.
      - The sign-off run's wall time, given in the README.
+
+5. Review of the double-range pair
+==================================
+
+The chain without explicit loads and the double range as a second chain
+pair behind headers (design notes, section 1.14) change the plan, so the
+change was reviewed against the specification alone. The review worked
+each case through schematic decks of the chain pair, its headers, clamps
+and gated launches, with a lumped wiring load that gives the extracted
+core's charge per edge at typ within 3 to 7 %, and did not simulate the
+extracted core. It found the header's off current 54.5 pA at ff, 125 C, the
+second chain's supply back within 0.02 mV of the rail before each edge at
+ss, -40 C, 0.75 V, the race unchanged by ``dbl`` (1.497 and 1.494 ns), and
+every node of the second pair driven in both ranges. Its findings and
+their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff, 125 C, 1.08 V the single range reads about 14.5 counts/pF
+       (3.6 counts per 250 fF), and k spreads 1.92 times over the
+       crossings against the 1.76 of the window.
+     - serious
+     - Open. The charge per edge must not rise more than 13.5 % from
+       ss, -40 C to ff, 125 C, and the rail leakage must fall (design
+       notes, sections 1.10 and 1.14).
+     - Pending item ``crossings`` and row ``counts_per_250ff_supply``.
+   * - D2
+     - The second pair adds 1.57 times the charge per edge, not 2, so a
+       10 pF conversion in the double range takes about 234 us at ss,
+       -40 C, 1.32 V.
+     - serious
+     - Open. A load on the second pair's nodes to bring the ratio to 1.70
+       to 1.82 at every corner, sized on the double-range bench.
+     - Pending item ``double_range``.
+   * - D3
+     - The single 0.3/0.13 um clamp, off in the double range, leaks about
+       2 nA from the rail at ff, 125 C.
+     - minor
+     - Open. Two stacked clamps (0.54 nA in the review's deck).
+     - Pending item ``double_range`` (no double-range leakage row yet).
+   * - D4
+     - With k about 13.7 counts/pF in the double range at typ, neighbouring
+       trim codes are 6.8 counts apart, and the best code's nearer
+       neighbour is about 4 counts away.
+     - minor
+     - Open. A double-range separation row, or a smaller difference
+       between the pads on ``dp`` and ``ci``.
+     - Pending item ``double_range``.
+   * - D5
+     - The ``dbl_b`` inverter and the gated launches draw 8.4 nA in
+       standby with ``dbl`` low and 27.3 nA with it high at ff, 125 C.
+     - minor
+     - Open. The sequencer forces ``dbl`` low in power-down.
+     - Row ``standby_current`` (measured with ``dbl`` low).

@@ -14,32 +14,45 @@ import klayout.db as db
 # Dummies carry every terminal on the row's body net, which LVS drops as a
 # shorted device.
 
-# The chain is drawn stage by stage. Each inverter is a PMOS pair over an
-# NMOS pair on shared gates, the double-range switches sit in a row below,
-# and each stage's MIMs sit over it. Dummies close both inverter rows.
+# The chain is drawn stage by stage, each inverter a PMOS pair over an NMOS
+# pair on shared gates. Dummies close both rows.
 CHAIN = dict(
     pmos=(0.15, 0.35),     # XPk1, XPk2 and the end dummies
     nmos=(0.3, 0.13),      # XNk1, XNk2 and the end dummies
-    switch=(0.3, 0.13),    # XSk1 to XSk3
-    tie=(0.15, 0.13),      # XB1 to XB4
-    load=1.15,             # XC1 to XC3, square; None leaves them out
-    double=1.75,           # XD1 to XD4, square
 )
 
+# The launch drivers sit in the middle, the gated launches, headers and
+# clamps of the double-range pair outside them, sense side on the left.
 LAUNCH = dict(
     body="avdd",
-    pmos=[("XMlsp", "avdd", "launch_b", "launch_s", 0.60, 0.13),
+    pmos=[("XMhs1", "vs", "dbl_b", "hs_mid", 0.15, 2.0),
+          ("XMhs2", "hs_mid", "dbl_b", "vs_dbl", 0.15, 2.0),
+          ("XMgsp2", "launch_sd", "dbl_b", "gate_s", 0.30, 0.13),
+          ("XMgsp1", "gate_s", "launch_b", "avdd", 0.30, 0.13),
+          ("XMlsp", "avdd", "launch_b", "launch_s", 0.60, 0.13),
           ("XMlnp1", "launch_b", "clk", "avdd", 0.30, 0.13),
           ("XMlnp2", "avdd", "run", "launch_b", 0.30, 0.13),
-          ("XMlrp", "launch_r", "launch_b", "avdd", 0.60, 0.13)],
-    nmos=[("XMlsn", "vss", "launch_b", "launch_s", 0.30, 0.13),
+          ("XMdbp", "dbl_b", "dbl", "avdd", 0.30, 0.13),
+          ("XMlrp", "launch_r", "launch_b", "avdd", 0.60, 0.13),
+          ("XMgrp1", "avdd", "launch_b", "gate_r", 0.30, 0.13),
+          ("XMgrp2", "gate_r", "dbl_b", "launch_rd", 0.30, 0.13),
+          ("XMhr2", "vr_dbl", "dbl_b", "hr_mid", 0.15, 2.0),
+          ("XMhr1", "hr_mid", "dbl_b", "vr", 0.15, 2.0)],
+    nmos=[("XMcs", "vs_dbl", "dbl_b", "vss", 0.30, 0.13),
+          ("XMgsn2", "vss", "dbl_b", "launch_sd", 0.15, 0.13),
+          ("XMgsn1", "launch_sd", "launch_b", "vss", 0.15, 0.13),
+          ("XMlsn", "vss", "launch_b", "launch_s", 0.30, 0.13),
           ("XMlnn1", "launch_b", "clk", "nand_mid", 0.30, 0.13),
           ("XMlnn2", "nand_mid", "run", "vss", 0.30, 0.13),
-          ("XMlrn", "launch_r", "launch_b", "vss", 0.30, 0.13)],
+          ("XMdbn", "dbl_b", "dbl", "vss", 0.30, 0.13),
+          ("XMlrn", "launch_r", "launch_b", "vss", 0.30, 0.13),
+          ("XMgrn1", "vss", "launch_b", "launch_rd", 0.15, 0.13),
+          ("XMgrn2", "launch_rd", "dbl_b", "vss", 0.15, 0.13),
+          ("XMcr", "vss", "dbl_b", "vr_dbl", 0.30, 0.13)],
     mims=[],
-    left=["launch_s", "clk", "vss"],
-    right=["launch_r", "run", "avdd"],
-    inner=["launch_b"],
+    left=["vs_dbl", "launch_sd", "vs", "launch_s", "vss", "clk"],
+    right=["run", "avdd", "launch_r", "vr", "launch_rd", "vr_dbl"],
+    inner=["launch_b", "dbl"],
 )
 
 REFGATE = dict(
@@ -51,21 +64,13 @@ REFGATE = dict(
     right=[],
 )
 
-# The mutex and strobe NANDs sit in the middle in mirror order, s on the
-# left and r on the right, so both inputs see the same wiring. The capture
-# flip-flop flanks them.
+# The mutex sits at the left end in mirror order, s on the left and r on the
+# right, so both inputs see the same wiring. The strobe, the enable and the
+# capture flip-flop follow in signal order to keep the clocked nets short,
+# since the wiring of every net that switches each cycle is drawn from vlow.
 ARBITER = dict(
     body="vlow",
-    pmos=[("XPE1", "enp", "launch_b", "vlow", 0.3, 0.13),
-          ("XPE2", "en", "ck", "enp", 0.3, 0.13),
-          ("XPE3", "vlow", "en", "enb", 0.3, 0.13),
-          ("XPL1", "clrb", "clr", "vlow", 0.3, 0.13),
-          ("XPT1", "dec", "enb", "a", 0.3, 0.13),
-          ("XPM1", "b", "a", "vlow", 0.3, 0.13),
-          ("XPM2", "vlow", "clrb", "b", 0.3, 0.13),
-          ("XPM3", "bf", "b", "vlow", 0.3, 0.13),
-          ("XPT2", "bf", "en", "a", 0.3, 0.13),
-          ("XPD2", "dum", "qs", "vlow", 0.3, 0.13),
+    pmos=[("XPD2", "dum", "qs", "vlow", 0.3, 0.13),
           ("XPS2", "vlow", "qr", "qs", 0.3, 0.13),
           ("XPS1", "qs", "s", "vlow", 0.15, 0.13),
           ("XPA1", "vlow", "s", "na", 0.15, 0.13),
@@ -79,22 +84,22 @@ ARBITER = dict(
           ("XPO2", "po", "nb", "vlow", 0.3, 0.13),
           ("XPK1", "ckb", "done", "vlow", 0.3, 0.13),
           ("XPK2", "vlow", "ckb", "ck", 0.3, 0.13),
+          ("XPE1", "enp", "launch_b", "vlow", 0.3, 0.13),
+          ("XPE2", "en", "ck", "enp", 0.3, 0.13),
+          ("XPE3", "vlow", "en", "enb", 0.3, 0.13),
+          ("XPT1", "dec", "enb", "a", 0.3, 0.13),
+          ("XPM1", "b", "a", "vlow", 0.3, 0.13),
+          ("XPM2", "vlow", "clrb", "b", 0.3, 0.13),
+          ("XPL1", "clrb", "clr", "vlow", 0.3, 0.13),
+          ("XPM3", "bf", "b", "vlow", 0.3, 0.13),
+          ("XPT2", "bf", "en", "a", 0.3, 0.13),
           ("XPT3", "b", "ckb", "c", 0.3, 0.13),
+          ("XPT4", "f", "ck", "c", 0.3, 0.13),
           ("XPS3", "e", "c", "pe", 0.3, 0.13),
           ("XPS4", "pe", "clr", "vlow", 0.3, 0.13),
           ("XPS5", "f", "e", "vlow", 0.3, 0.13),
-          ("XPT4", "f", "ck", "c", 0.3, 0.13),
           ("XPQ1", "lost", "f", "vlow", 0.3, 0.13)],
-    nmos=[("XNE1", "en", "launch_b", "vss", 0.3, 0.13),
-          ("XNE2", "vss", "ck", "en", 0.3, 0.13),
-          ("XNE3", "enb", "en", "vss", 0.3, 0.13),
-          ("XNL1", "clrb", "clr", "vss", 0.3, 0.13),
-          ("XNT1", "dec", "en", "a", 0.3, 0.13),
-          ("XNM1", "b", "a", "mm", 0.3, 0.13),
-          ("XNM2", "mm", "clrb", "vss", 0.3, 0.13),
-          ("XNM3", "bf", "b", "vss", 0.3, 0.13),
-          ("XNT2", "bf", "enb", "a", 0.3, 0.13),
-          ("XND2", "dum", "qs", "vss", 0.3, 0.13),
+    nmos=[("XND2", "dum", "qs", "vss", 0.3, 0.13),
           ("XNS2", "vss", "qr", "ms", 0.3, 0.13),
           ("XNS1", "ms", "s", "qs", 0.15, 0.13),
           ("XNA1", "na", "s", "ma", 0.15, 0.13),
@@ -108,13 +113,23 @@ ARBITER = dict(
           ("XNO2", "vss", "nb", "done", 0.3, 0.13),
           ("XNK1", "ckb", "done", "vss", 0.3, 0.13),
           ("XNK2", "vss", "ckb", "ck", 0.3, 0.13),
+          ("XNE1", "en", "launch_b", "vss", 0.3, 0.13),
+          ("XNE2", "vss", "ck", "en", 0.3, 0.13),
+          ("XNE3", "enb", "en", "vss", 0.3, 0.13),
+          ("XNT1", "dec", "en", "a", 0.3, 0.13),
+          ("XNM1", "b", "a", "mm", 0.3, 0.13),
+          ("XNM2", "mm", "clrb", "vss", 0.3, 0.13),
+          ("XNL1", "clrb", "clr", "vss", 0.3, 0.13),
+          ("XNM3", "bf", "b", "vss", 0.3, 0.13),
+          ("XNT2", "bf", "enb", "a", 0.3, 0.13),
           ("XNT3", "b", "ck", "c", 0.3, 0.13),
+          ("XNT4", "f", "ckb", "c", 0.3, 0.13),
           ("XNS3", "e", "c", "vss", 0.3, 0.13),
           ("XNS4", "vss", "clr", "e", 0.3, 0.13),
           ("XNS5", "f", "e", "vss", 0.3, 0.13),
-          ("XNT4", "f", "ckb", "c", 0.3, 0.13),
           ("XNQ1", "lost", "f", "vss", 0.3, 0.13)],
-    mims=[("XCO", "done", "vss", 2.0, 2.0)],
+    mims=[("XCO", "done", "vss", 1.15, 1.15)],
+    mims_near_nets=True,
     left=["clr", "vss"],
     right=["lost", "vlow"],
     inner=["s", "r", "launch_b"],
@@ -329,6 +344,13 @@ def build_block(name, spec, port_side):
     nmos_row = place_row(spec["nmos"], "nmos", width, spread)[0]
     pmos_row = place_row(spec["pmos"], "pmos", width, spread)[0]
     mim_row = place_mims(spec["mims"], width, spread)[0] if spec["mims"] else []
+    if spec.get("mims_near_nets"):
+        # each MIM over the devices of its top net
+        moved = []
+        for entry, x in mim_row:
+            xs = [x0 + 0.5 for kind, e, x0 in nmos_row + pmos_row if kind == "mos" and entry[1] in (e[1], e[3])]
+            moved.append((entry, snap(sorted(xs)[len(xs) // 2] - mim_drawn(entry[3]) / 2)))
+        mim_row = moved
 
     # terminals in x
     terminals = []
@@ -540,9 +562,9 @@ def build_block(name, spec, port_side):
 # ---------------------------------------------------------------------------
 # Delay chain
 # ---------------------------------------------------------------------------
-# Rows from the bottom: dbl gate bar, switches, vss rail, NMOS, gate bars,
-# PMOS, vsup rail, MIMs. Stage outputs run on metal 2 to the next stage's
-# gate bar and up to their MIMs. Every port leaves on metal 4 at the top.
+# Rows from the bottom: vss rail, NMOS, gate bars, PMOS, vsup rail. Stage
+# outputs run on metal 2 to the next stage's gate bar, and every port leaves
+# on metal 4 at the top.
 
 STACK_PAD = 0.75    # intermediate via pads, 0.2 wide, for the minimum area
 
@@ -569,15 +591,11 @@ def place_mos(cell, kind, size, x, y):
 
 def build_chain(name):
     cell = layout.create_cell(name)
-    pmos, nmos, switch = (mos_geometry(kind, *CHAIN[key]) for kind, key in
-                          (("pmos", "pmos"), ("nmos", "nmos"), ("nmos", "switch")))
-    p_width, n_width, s_width = (g["active"].width() for g in (pmos, nmos, switch))
-    p_height, n_height, s_height = (g["active"].height() for g in (pmos, nmos, switch))
-    t_width = mos_geometry("pmos", *CHAIN["tie"])["active"].width()
+    pmos, nmos = mos_geometry("pmos", *CHAIN["pmos"]), mos_geometry("nmos", *CHAIN["nmos"])
+    p_width, p_height = pmos["active"].width(), pmos["active"].height()
+    n_height = nmos["active"].height()
     p_gate = pmos["poly"].center().x - pmos["active"].left
     n_gate = nmos["poly"].center().x - nmos["active"].left
-    double = mim_drawn(CHAIN["double"])
-    load = mim_drawn(CHAIN["load"]) if CHAIN["load"] else None
 
     # rows in y
     n_y = 0.0
@@ -585,30 +603,21 @@ def build_chain(name):
     p_y = max(bar_y + 0.15 + 0.19, n_y + n_height + 0.62)
     vsup_y = p_y + p_height + 0.18 + 0.15 + 0.05
     vss_y = n_y - 0.6
-    s_y = vss_y - 0.15 - 0.18 - s_height - 0.05
-    dbl_y = s_y - 0.33
-    mim_h = vsup_y + 1.0
-    mim_y = mim_h + 1.21
-    top = mim_y + double + 0.6 + 0.6
-    bottom = dbl_y - 0.5
+    top = vsup_y + 1.2
+    bottom = vss_y - 0.9
 
-    # stage pitch from the MIMs: double-range MIM, then the load MIM
-    if load:
-        first_pitch = mim_pitch(CHAIN["double"], CHAIN["load"])
-        stage_pitch = first_pitch + mim_pitch(CHAIN["load"], CHAIN["double"])
-    else:
-        stage_pitch = max(mim_pitch(CHAIN["double"], CHAIN["double"]), 3 * (s_width + 0.25) + 0.5)
+    stage_pitch = 2 * (p_width + 0.25)
     origin = 2.6
     stages = [origin + k * stage_pitch for k in range(4)]
+    dummy_right = stages[3] + stage_pitch
     nodes = ["in", "n1", "n2", "n3", "out"]
     port_x = {}
 
-    # rails and dbl bar
+    # rails
     left_end = origin - 3.0
-    right_end = stages[3] + double + 1.2 + 5 * PITCH + 1.6
+    right_end = dummy_right + p_width + 4 * PITCH + 1.6
     box(cell, "metal1", left_end, vss_y - 0.15, right_end, vss_y + 0.15)
     box(cell, "metal1", left_end, vsup_y - 0.15, right_end, vsup_y + 0.15)
-    box(cell, "metal1", stages[0] - 0.2, dbl_y - 0.15, right_end - 1.0, dbl_y + 0.15)
     for tap_x in (left_end, right_end - 1.0):
         tap = kit_cell("ptap1", w=0.78, l=0.78)
         cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(tap_x + 0.11, vss_y - 0.39)))
@@ -618,7 +627,7 @@ def build_chain(name):
     box(cell, "nwell", left_end - 0.31, p_y - 0.31, right_end + 0.31, vsup_y + 0.5 + 0.31)
 
     # end dummies, gates and both strips on their own rail
-    for x in (stages[0] - 1.34, stages[3] + 2 * (p_width + 0.25) + t_width + 0.25):
+    for x in (stages[0] - 1.34, dummy_right):
         for kind, size, row_y, rail_y, height in (("pmos", CHAIN["pmos"], p_y, vsup_y, p_height),
                                                   ("nmos", CHAIN["nmos"], n_y, vss_y, n_height)):
             offset = 0.0 if kind == "pmos" else p_gate - n_gate
@@ -632,7 +641,6 @@ def build_chain(name):
             square(cell, "cont", device["gate"], rail_y, 0.16)
 
     for k, x in enumerate(stages):
-        vin, vout = nodes[k], nodes[k + 1]
 
         # inverter: outer pair on the rails, inner pair on the output
         p2 = place_mos(cell, "pmos", CHAIN["pmos"], x, p_y)
@@ -657,77 +665,23 @@ def build_chain(name):
             stack(cell, x - 0.4, bar_y, 1, 4)
             port_x["in"] = (x - 0.4, bar_y)
 
-        # output on metal 2: up to the MIMs and on to the next gate bar
-        out_x = p1["right"]
+        # output on metal 2, across to the next gate bar
         for strip, row_y, height in ((n1["right"], n_y, n_height), (p1["right"], p_y, p_height)):
             box(cell, "metal1", strip - 0.16, row_y, strip + 0.16, row_y + height)
             square(cell, "via1", strip, row_y + height / 2, VIA)
-        box(cell, "metal2", n1["right"] - 0.1, n_y + n_height / 2 - 0.145, out_x + 0.1, mim_h + 0.1)
+        box(cell, "metal2", n1["right"] - 0.1, n_y + n_height / 2 - 0.145, p1["right"] + 0.1, p_y + p_height / 2 + 0.145)
         if k < 3:
             next_gate = stages[k + 1] + p_gate
             box(cell, "metal2", n1["right"] - 0.1, bar_y - 0.1, next_gate + 0.145, bar_y + 0.1)
             square(cell, "via1", next_gate, bar_y, VIA)
-
-        # switches, x on the left strip under the double-range MIM
-        devices = [place_mos(cell, "nmos", CHAIN["switch"], x + i * (s_width + 0.25), s_y) for i in range(3)]
-        for left, right in zip(devices, devices[1:]):
-            box(cell, "metal1", left["right"] - 0.08, s_y, right["left"] + 0.08, s_y + s_height)
-        box(cell, "metal1", devices[2]["right"] - 0.08, s_y + s_height / 2, devices[2]["right"] + 0.08, vss_y)
-        for device in devices:
-            box(cell, "poly", device["gate"] - device["length"] / 2, dbl_y, device["gate"] + device["length"] / 2, s_y)
-            box(cell, "poly", device["gate"] - 0.15, dbl_y - 0.15, device["gate"] + 0.15, dbl_y + 0.15)
-            square(cell, "cont", device["gate"], dbl_y, 0.16)
-        x_node = devices[0]["left"]
-        box(cell, "metal1", x_node - 0.16, s_y, x_node + 0.16, s_y + s_height)
-        stack(cell, x_node, s_y + s_height / 2, 1, 4)
-
-        # plate tie beside the inverter: drain on the output, gate down to the dbl bar
-        tie = place_mos(cell, "pmos", CHAIN["tie"], x + 2 * (p_width + 0.25), p_y)
-        tie_y = p_y + tie["height"] / 2
-        box(cell, "metal1", p1["right"] - 0.08, p_y + 0.02, tie["left"] + 0.08, p_y + p_height - 0.02)
-        box(cell, "poly", tie["gate"] - tie["length"] / 2, dbl_y, tie["gate"] + tie["length"] / 2, p_y)
-        box(cell, "poly", tie["gate"] - 0.15, dbl_y - 0.15, tie["gate"] + 0.15, dbl_y + 0.15)
-        square(cell, "cont", tie["gate"], dbl_y, 0.16)
-        box(cell, "metal1", tie["right"] - 0.16, p_y, tie["right"] + 0.16, p_y + tie["height"])
-        stack(cell, tie["right"], tie_y, 1, 3, horizontal=True)
-        box(cell, "metal3", x_node - 0.145, tie_y - WIRE / 2, tie["right"] + 0.145, tie_y + WIRE / 2)
-        square(cell, "via3", x_node, tie_y, VIA)
-
-        # MIMs: double-range, then the load on inner nodes
-        mims = [(x + 0.6, double, "x")]
-        if k < 3 and load:
-            mims.append((x + 0.6 + first_pitch, load, "vss"))
-        tops = []
-        for mim_x, size, bottom_net in mims:
-            mim = kit_cell("cmim", w=size, l=size)
-            cell.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(mim_x, mim_y)))
-            middle = snap(mim_x + size / 2)
-            box(cell, "topmetal1", middle - 0.82, mim_y - 1.94, middle + 0.82, mim_y + size + 0.06)
-            box(cell, "metal5", middle - 0.31, mim_y - 1.52, middle + 0.31, mim_y - 0.90)
-            square(cell, "topvia1", middle, mim_y - 1.21, 0.42)
-            stack(cell, middle, mim_h, 2, 5)
-            tops.append(middle)
-            plate = mim_x - 0.45
-            box(cell, "metal5", plate - 0.15, mim_h - 0.145, plate + 0.15, mim_y - 0.3)
-            square(cell, "via4", plate, mim_h, VIA)
-            if bottom_net == "x":
-                box(cell, "metal4", plate - 0.1, s_y + s_height / 2 - 0.145, plate + 0.1, mim_h + 0.145)
-                if abs(plate - x_node) > 0.01:
-                    raise SystemExit(f"{name}: switch strip at {x_node:.3f} misses the MIM plate at {plate:.3f}")
-            else:
-                box(cell, "metal4", plate - 0.1, vss_y - 0.145, plate + 0.1, mim_h + 0.145)
-                stack(cell, plate, vss_y, 1, 4)
-        ends = tops + [out_x]
-        if k == 3:
-            port_x["out"] = (stages[3] + double + 1.2 + 0.35, mim_h)
-            ends.append(port_x["out"][0])
-        box(cell, "metal2", min(ends) - 0.145, mim_h - 0.1, max(ends) + 0.145, mim_h + 0.1)
+        else:
+            stack(cell, p1["right"], p_y + p_height / 2, 2, 4)
+            port_x["out"] = (p1["right"], p_y + p_height / 2)
 
     # ports on metal 4 out of the top
-    stack(cell, port_x["out"][0], mim_h, 2, 4)
-    right = port_x["out"][0]
-    for index, (net, rail_y) in enumerate((("vsup", vsup_y), ("vss", vss_y), ("dbl", dbl_y))):
-        port_x[net] = (right + (index + 2) * PITCH, rail_y)
+    right = dummy_right + p_width + 2 * PITCH
+    for index, (net, rail_y) in enumerate((("vsup", vsup_y), ("vss", vss_y))):
+        port_x[net] = (right + index * PITCH, rail_y)
         stack(cell, port_x[net][0], rail_y, 1, 4)
     port_ends = {}
     for net, (x, y) in port_x.items():
@@ -739,8 +693,8 @@ def build_chain(name):
 # ---------------------------------------------------------------------------
 # Top cell
 # ---------------------------------------------------------------------------
-# Row 1 holds the sense chain, the launch drivers and the reference chain
-# mirrored about them. Row 2 holds the pin gates, the arbiter over the
+# Row 1 holds the double-range sense chain, the sense chain, the launch
+# drivers, and both reference chains mirrored about them. Row 2 holds the pin gates, the arbiter over the
 # launch drivers and the reference gate. The top channel between them
 # carries one metal 3 track per net. Row 2 ports cross it on metal 2, so they
 # never meet the metal 4 risers of row 1.
@@ -755,8 +709,10 @@ launch, launch_ports, launch_box = build_block("launch", LAUNCH, "top")
 pins, pin_ports, pin_box = build_block("pin_gates", PIN_GATES, "bottom")
 refgate, refgate_ports, refgate_box = build_block("ref_gate", REFGATE, "bottom")
 
-sense_nets = {"in": "launch_s", "out": "out_s", "vsup": "vs", "dbl": "dbl", "vss": "vss"}
-reference_nets = {"in": "launch_r", "out": "out_r", "vsup": "vr", "dbl": "dbl", "vss": "vss"}
+sense_nets = {"in": "launch_s", "out": "out_s", "vsup": "vs", "vss": "vss"}
+reference_nets = {"in": "launch_r", "out": "out_r", "vsup": "vr", "vss": "vss"}
+sense_dbl_nets = {"in": "launch_sd", "out": "out_sd", "vsup": "vs_dbl", "vss": "vss"}
+reference_dbl_nets = {"in": "launch_rd", "out": "out_rd", "vsup": "vr_dbl", "vss": "vss"}
 arbiter_nets = {"s": "out_s", "r": "out_r"}
 
 row1_ends, row2_ends = [], []
@@ -776,13 +732,17 @@ def place(cell_obj, ports, bounds, x, y, mirror, rename, ends):
 # row 1 tops are aligned, so every port riser ends at the channel
 row1_top = max(chain_box[3], launch_box[3])
 chain_y = row1_top - chain_box[3]
-sense_x = -chain_box[0]
+sense_dbl_x = -chain_box[0]
+sense_dbl_span = place(chain, chain_ports, chain_box, sense_dbl_x, chain_y, False, sense_dbl_nets, row1_ends)
+sense_x = sense_dbl_span[1] + CELL_GAP - chain_box[0]
 sense_span = place(chain, chain_ports, chain_box, sense_x, chain_y, False, sense_nets, row1_ends)
 launch_x = sense_span[1] + CELL_GAP - launch_box[0]
 launch_span = place(launch, launch_ports, launch_box, launch_x, row1_top - launch_box[3], False, {}, row1_ends)
 middle = (launch_span[0] + launch_span[1]) / 2
 ref_x = launch_span[1] + CELL_GAP + chain_box[2]
 ref_span = place(chain, chain_ports, chain_box, ref_x, chain_y, True, reference_nets, row1_ends)
+ref_dbl_x = ref_span[1] + CELL_GAP + chain_box[2]
+place(chain, chain_ports, chain_box, ref_dbl_x, chain_y, True, reference_dbl_nets, row1_ends)
 
 # top channel
 channel_base = row1_top + 0.8
@@ -791,7 +751,7 @@ for net, x, y in row1_ends:
     all_ends.setdefault(net, []).append(x)
 
 # row 2 x placement must be known before packing
-arbiter_x = middle - (arbiter_box[0] + arbiter_box[2]) / 2
+arbiter_x = middle - (arbiter_ports["s"][0] + arbiter_ports["r"][0]) / 2
 pin_x = arbiter_x + arbiter_box[0] - CELL_GAP - pin_box[2]
 refgate_x = arbiter_x + arbiter_box[2] + CELL_GAP - refgate_box[0]
 row2_plan = [(arbiter, arbiter_ports, arbiter_box, arbiter_x), (pins, pin_ports, pin_box, pin_x),
@@ -801,8 +761,12 @@ for cell_obj, ports, bounds, x in row2_plan:
     for net, (px, py) in ports.items():
         all_ends.setdefault(rename.get(net, net), []).append(snap(px + snap(x)))
 
+# The double-range chains' outputs go nowhere
+singles = {net for net, xs in all_ends.items() if len(xs) == 1 and net not in PORTS}
 intervals = {}
 for net, xs in all_ends.items():
+    if net in singles:
+        continue
     x0, x1 = min(xs) - 0.145, max(xs) + 0.145
     if net in PORTS and x1 - x0 < 4.0:
         x1 = x0 + 4.0
@@ -829,6 +793,8 @@ for net, (x0, x1) in intervals.items():
             top.shapes(layer_index[layer]).insert(db.DText(net, db.DTrans(db.DVector(snap(x1 - 0.5), snap(y)))))
 
 for net, x, y_end in row1_ends:
+    if net in singles:
+        continue
     y = channel_base + track_of[net] * PITCH
     box(top, "metal4", x - WIRE / 2, y_end, x + WIRE / 2, y + 0.145)
     square(top, "via3", x, y, VIA)

@@ -33,7 +33,8 @@ XND2 dum  qs   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 * Completion strobe
 * ---------------------------------------------------------------------------
 * Two NANDs with swapped inputs give s and r the same load. The NOR and its
-* MIM load delay the strobe by a few ns so that the mutex settles first.
+* load delay the strobe by a few ns so that the mutex settles first. The
+* drawn wiring of done is about 6 fF, so its MIM is the minimum.
 
 XPA1 na   s    vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPA2 na   r    vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -49,7 +50,7 @@ XPO1 done na   po   vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 XPO2 po   nb   vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNO1 done na   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNO2 done nb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCO  done vss  cap_cmim w=2u l=2u
+XCO  done vss  cap_cmim w=1.15u l=1.15u
 
 XPK1 ckb  done vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNK1 ckb  done vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

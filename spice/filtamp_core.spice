@@ -14,8 +14,43 @@ XMlrp launch_r launch_b avdd avdd sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.20
 XMlrn launch_r launch_b vss vss sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * sense chain on the rail, reference chain on vr
-Xsense launch_s out_s vs vss dbl delay_chain
-Xref   launch_r out_r vr vss dbl delay_chain
+Xsense launch_s out_s vs vss delay_chain
+Xref   launch_r out_r vr vss delay_chain
+
+* ---------------------------------------------------------------------------
+* Double range
+* ---------------------------------------------------------------------------
+* A second chain pair joins each rail when dbl is high and doubles the charge
+* per edge. Off, its supply is grounded and its input held low, so none of
+* its nodes floats and it draws nothing from the rail but the header's
+* reverse-biased off current.
+XMdbp dbl_b dbl avdd avdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMdbn dbl_b dbl vss  vss  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* gated launches, NOR of launch_b and dbl_b; only their charge counts, so
+* they are small to keep the load on launch_b low
+XMgsp1 gate_s   launch_b avdd   avdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMgsp2 launch_sd dbl_b   gate_s avdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMgsn1 launch_sd launch_b vss   vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMgsn2 launch_sd dbl_b   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMgrp1 gate_r   launch_b avdd   avdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMgrp2 launch_rd dbl_b   gate_r avdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMgrn1 launch_rd launch_b vss   vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMgrn2 launch_rd dbl_b   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* Supply headers and clamps. A header passes only the mean current of its
+* chain, about 30 nA, and its supply node recovers from each edge in about
+* 10 ns. A long stack keeps its off current at Vgs = 0 near 0.1 nA at ff,
+* 125 C, where a short 1 um device leaked 15 nA from the rail.
+XMhs1 hs_mid dbl_b vs     avdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMhs2 vs_dbl dbl_b hs_mid avdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMhr1 hr_mid dbl_b vr     avdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMhr2 vr_dbl dbl_b hr_mid avdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMcs  vs_dbl dbl_b vss    vss  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMcr  vr_dbl dbl_b vss    vss  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+Xsense_dbl launch_sd out_sd vs_dbl vss delay_chain
+Xref_dbl   launch_rd out_rd vr_dbl vss delay_chain
 
 * reference rail behind a copy of the ext gate, always on
 XMrgp vlow vss  vr avdd sg13_lv_pmos w=2.4u l=0.5u  ad=0.82p  as=0.82p  pd=5.48u ps=5.48u $ copy of the ext gate PMOS
@@ -26,14 +61,4 @@ XCrc  vr   vss  cap_cmim w=3.8u l=3.8u $ 22 fF, the pin gates' share of C_c
 Xarb out_s out_r lost vlow vss clr launch_b arbiter
 Xpins avdd vss vlow dp ci vs chg sel_ext sel_int park_ext park_int pd pin_gates
 
-* estimated wiring, equal on both sides of the race
-Cw_vs     vs       vss 25f
-Cw_vr     vr       vss 25f
-Cw_ls     launch_s vss 2f
-Cw_lr     launch_r vss 2f
-Cw_os     out_s    vss 3f
-Cw_or     out_r    vss 3f
-Cw_launch launch_b vss 2f
-Cw_dp     dp       vss 15f
-Cw_ci     ci       vss 15f
 .ends filtamp_core
