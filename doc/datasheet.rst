@@ -66,7 +66,7 @@ chg                         input      charges the selected capacitor to AVDD, c
 sel_ext, sel_int            input      connects ``dp`` or ``ci`` to the sense rail
 park_ext, park_int          input      parks ``dp`` or ``ci`` at V_low
 pd                          input      power-down, clamps the sense rail to vss
-dbl                         input      double range (first cut, not characterised)
+dbl                         input      switches in the second chain pair of the double range (not characterised)
 clr                         input      holds the arbiter capture at "won"
 code0 to code3              input      C_int code, C(code) = 2.0 + 0.5 x code pF
 finish                      output     high once the sense chain lost a race
@@ -128,9 +128,10 @@ e = C(code) x N_ext / N_int - 3.5 pF. A reading is then
     R = C_trim x N_ext / N_int - C_c,  with  C_trim = (3.5 pF + C_c) x C(code) / (3.5 pF + e)
 
 C_c is the capacitance on the sense rail common to both counts. The
-integrator adds the pad and wiring capacitance on ``dp`` to it. The
-schematic estimate of C_c is 0.20 pF, to be replaced by the extracted
-value once the core is drawn. The reading and the trim search are in
+integrator adds the pad and wiring capacitance on ``dp`` to it. C_c is
+0.11 pF, fitted to the external counts of the extracted core at the
+typical corner at 2.0 and 5.0 pF, where the counts follow C + 0.41 pF with
+0.3 pF of pad. The reading and the trim search are in
 ``py/filtamp/reading.py`` and ``py/filtamp/trim.py``.
 
 4.3 Pad capacitance

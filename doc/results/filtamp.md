@@ -2,18 +2,18 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed reading of 5.0 pF, typical | at least 4, at most 6 | 4.9545 | pF | typ | 4.9545 | 4.9545 | met on the schematic |
-| Untrimmed reading of 5.0 pF | at least 4, at most 6 | 4.5063 | pF | slow | 4.5063 | 5.4713 | met on the schematic |
-| External count per 250 fF | at least 4 | 4 | counts | slow cext=2.0p | 4 | 6 | met on the schematic |
-| Error at 2.0, 3.5 and 5.0 pF after trim at 27 C, 1.2 V, 3.5 pF | at least -250, at most 250 | -85.5 | fF | typ vdd=1.08 | -85.5 | 44.3 | met on the schematic |
-| Error after trim, stretch | at least -125, at most 125 | -85.5 | fF | typ vdd=1.08 | -85.5 | 44.3 | met on the schematic (stretch) |
+| Untrimmed reading of 5.0 pF, typical | at least 4, at most 6 | 4.9412 | pF | typ | 4.9412 | 4.9412 | met on the schematic |
+| Untrimmed reading of 5.0 pF | at least 4, at most 6 |  | pF |  |  |  | not measured |
+| External count per 250 fF | at least 4 |  | counts |  |  |  | not measured |
+| Error at 2.0, 3.5 and 5.0 pF after trim at 27 C, 1.2 V, 3.5 pF | at least -250, at most 250 |  | fF |  |  |  | not measured |
+| Error after trim, stretch | at least -125, at most 125 |  | fF |  |  |  | not measured (stretch) |
 | Error at 2.0 pF over mismatch, model, each sample trimmed | at least -250, at most 250 |  | fF |  |  |  | not measured |
 | Error at 5.0 pF over mismatch, model, each sample trimmed | at least -250, at most 250 |  | fF |  |  |  | not measured |
-| Conversion of 5.0 pF, both charges included | at most 220 | 165.41 | us | fast | 142.99 | 165.41 | met on the schematic |
-| First reading after power-down against a warm reading | at most 1 | 0 | counts | typ cext=2.0p | 0 | 0 | met on the schematic |
-| Mean analog supply current, 5.0 pF conversion | at most 0.25 | 0.10548 | uA | typ | 0.10548 | 0.10548 | met on the schematic |
-| Standby current, powered down | at most 500 | 84.928 | nA | fast temp=125 | 0.48971 | 84.928 | met on the schematic |
-| Standby current at 125 C, stretch | at most 100 | 84.928 | nA | fast temp=125 | 14.198 | 84.928 | met on the schematic (stretch) |
+| Conversion of 5.0 pF, both charges included | at most 220 |  | us |  |  |  | not measured |
+| First reading after power-down against a warm reading | at most 1 |  | counts |  |  |  | not measured |
+| Mean analog supply current, 5.0 pF conversion | at most 0.25 | 0.2465 | uA | typ | 0.2465 | 0.2465 | met on the schematic |
+| Standby current, powered down | at most 500 | 90.278 | nA | fast temp=125 | 0.58809 | 90.278 | met on the schematic |
+| Standby current at 125 C, stretch | at most 100 | 90.278 | nA | fast temp=125 | 15.111 | 90.278 | met on the schematic (stretch) |
 | Model against transistors at 2.0, 3.5 and 5.0 pF | at most 2 |  | counts |  |  |  | not measured |
 | Trim code from the model against the transistors | at most 0 |  | codes |  |  |  | not measured |
 | Self-checking sequencer bench around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -23,14 +23,14 @@
 | Routing violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
 | Sequencer supply current during a conversion, reported | no limit |  | uA |  |  |  | not measured (stretch) |
 | Sequencer testbench around the race model, step order included | at most 0 | 0 | failures | typ | 0 | 0 | met |
-| Sense rail leakage, either count setting, rail at the supply and at 0.75 V | at most 5 | 7.2203 | nA | fast code=3 rail_high=1 | 0.0043043 | 7.2203 | missed on the schematic |
-| Rail leakage seen by one count only | at most 0.1 | 0.076549 | nA | typ code=15 rail_high=1 | 5.4649e-06 | 0.076549 | met on the schematic |
-| Capture hold, slave closing to master opening, worst race | at least 1 | 284.33 | ns | slow | 284.33 | 290.79 | met on the schematic |
-| Wrong or unresolved decisions, races won, lost and near-ties | at most 0 | 0 | races | typ | 0 | 0 | met on the schematic |
+| Sense rail leakage, either count setting, rail at the supply and at 0.75 V | at most 5 | 6.4899 | nA | fast code=0 rail_high=1 | 0.0039674 | 6.4899 | missed on the schematic |
+| Rail leakage seen by one count only | at most 0.1 | 0.076815 | nA | typ code=15 rail_high=1 | 5.6889e-06 | 0.076815 | met on the schematic |
+| Capture hold, slave closing to master opening, worst race | at least 1 |  | ns |  |  |  | not measured |
+| Wrong or unresolved decisions, races won, lost and near-ties | at most 0 |  | races |  |  |  | not measured |
 | Decision offset of the sense rail against V_low, over mismatch | at most 15 |  | mV |  |  |  | not measured |
 | External count per 250 fF at both supply ends | at least 4 |  | counts |  |  |  | not measured |
-| Conversion of 5.0 pF at the code the trim picks | at most 220 | 177.8 | us | slow vdd=1.32 | 122.93 | 177.8 | met on the schematic |
-| Nearest neighbour's abs(N_ext - N_int) less the trimmed code's | at least 6 | 8 | counts | typ vdd=1.08 | 8 | 8 | met on the schematic |
+| Conversion of 5.0 pF at the code the trim picks | at most 220 |  | us |  |  |  | not measured |
+| Nearest neighbour's abs(N_ext - N_int) less the trimmed code's | at least 6 | 10 | counts | typ vdd=1.08 | 10 | 10 | met on the schematic |
 | Error of the 4 pF group of C_int against its nominal, over mismatch | at least -20, at most 20 | -7.2027 | fF | typ, 3sigma of 30 samples | -7.2027 | -1.6735 | met on the schematic |
-| Counts per pF of the external count, from the charge per cycle at the supply and near V_low | at least 16.4, at most 28.8 | 16.472 | counts/pF | slow | 16.472 | 21.503 | met on the schematic |
-| Conversion of 5.0 pF at code 4 (the highest trimmed code), 1.32 V, -40 C | at most 220 | 193.73 | us | slow temp=-40 vdd=1.32 | 176.62 | 193.73 | met on the schematic |
+| Counts per pF of the external count, from the charge per cycle at the supply and near V_low | at least 16.4, at most 28.8 | 18.477 | counts/pF | slow | 18.477 | 22.738 | met on the schematic |
+| Conversion of 5.0 pF at code 4 (the highest trimmed code), 1.32 V, -40 C | at most 220 |  | us |  |  |  | not measured |
