@@ -6,6 +6,7 @@ Arbiter capture hold and decisions
 .include ../spice/delay_chain.spice
 .include ../spice/arbiter.spice
 .include ../spice/level_shift.spice
+.include race_window.spice
 
 * At ss, -40 C the mutex resolves a near-tie over a hundred ns on currents
 * of a few pA, which the default absolute tolerance of 1 pA cannot follow.
@@ -101,6 +102,8 @@ Cw_os     out_s    0  8f
 Cw_or     out_r    0  8f
 Cw_launch launch_b 0  15f
 Cw_finish finish   0  5f
+
+Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow race_window
 
 .save v(lost) v(xarb.ck) v(xarb.en) v(launch_b) v(vlow)
 .tran 50n 16.93u 0 50n

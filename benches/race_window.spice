@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* race_window.spice    Time-step cap for the races of a deck
+* ---------------------------------------------------------------------------
+* Not part of the macro. It reads the nodes of one core and draws no
+* current from them: B-sources sense the voltages, and the pacer drives a
+* capacitor of its own.
+*
+* ngspice's step control keeps the truncation error of every charge under
+* its tolerance. A capacitor driven by a sine of period 3 x race_step holds
+* the step near race_step, whatever the sine's amplitude, while its window
+* is open, and draws no step limit at all while the window is closed. This
+* caps the step without breakpoints, which would restart the integration
+* at first order each time.
+*
+* The window opens at either launch edge and stays open until the race has
+* settled:
+*   rising launch   until the strobe rises (both chain outputs high and the
+*                   mutex decided), so an undecided mutex keeps it open
+*   falling launch  while either chain output or the strobe is still high
+* and then for about 3 ns more while the slave settles.
+
+.subckt race_window launch_b avdd out_s vs out_r vr strobe vlow
+.param race_step=0.5n
+
+Blaunch  idle  0 v = 1 / (1 + exp(-(v(launch_b) - v(avdd)/2) / 0.02))
+Bstrobe  fired 0 v = 1 / (1 + exp(-(v(strobe) - v(vlow)/2) / 0.02))
+Bout_s   high_s 0 v = 1 / (1 + exp(-(v(out_s) - v(vs)/2) / 0.02))
+Bout_r   high_r 0 v = 1 / (1 + exp(-(v(out_r) - v(vr)/2) / 0.02))
+Bopen    open  0 v = (1 - v(idle)) * (1 - v(fired))
++                  + v(idle) * (1 - (1 - v(high_s)) * (1 - v(high_r)) * (1 - v(fired)))
+
+* settling hold, 2 ns
+Rhold    open  held 1k
+Chold    held  0    2p
+
+Bpacer   pace  0 v = 0.1 / (1 + exp(-(v(held) - 0.2) / 0.03)) * sin(2 * pi * time / (3 * race_step))
+Cpacer   pace  0 1f
+.ends race_window
