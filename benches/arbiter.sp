@@ -103,10 +103,10 @@ Cw_or     out_r    0  8f
 Cw_launch launch_b 0  15f
 Cw_finish finish   0  5f
 
-Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow race_window
+Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow xarb.qs xarb.qr race_window
 
 .save v(lost) v(xarb.ck) v(xarb.en) v(launch_b) v(vlow)
-.tran 50n 16.93u 0 50n
+.tran 50n 16.93u 0 10n
 
 * ---------------------------------------------------------------------------
 * Figures

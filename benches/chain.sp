@@ -7,6 +7,7 @@ Filtamp chain: charge per cycle, rail leakage and counts per pF
 .include ../spice/arbiter.spice
 .include ../spice/pin_gates.spice
 .include ../spice/vlow_filter.spice
+.include race_window.spice
 
 * The arbiter resolves its races on currents far under the default 1 pA
 * absolute tolerance. The operating point at ss, -40 C needs the 1 TOhm
@@ -65,9 +66,14 @@ Xend  avdd vlow_end  0 dp_end  ci_end  clk on off on off off on off off clr lost
 Xfdbl  vlow_in vlow_dbl  0 vlow_filter
 Xdbl  avdd vlow_dbl  0 dp_dbl  ci_dbl  clk on off on off off on off on  clr lost_dbl  filtamp_core
 
+* step cap in each core's races
+Xwhigh xhigh.launch_b avdd xhigh.out_s xhigh.vs xhigh.out_r xhigh.vr xhigh.xarb.ck vlow_high xhigh.xarb.qs xhigh.xarb.qr race_window
+Xwend  xend.launch_b  avdd xend.out_s  xend.vs  xend.out_r  xend.vr  xend.xarb.ck  vlow_end  xend.xarb.qs  xend.xarb.qr  race_window
+Xwdbl  xdbl.launch_b  avdd xdbl.out_s  xdbl.vs  xdbl.out_r  xdbl.vr  xdbl.xarb.ck  vlow_dbl  xdbl.xarb.qs  xdbl.xarb.qr  race_window
+
 .save i(Vhigh) i(Vend) i(Vdbl) v(high_src) v(end_src) v(vlow_end)
 .save v(xhigh.launch_s) v(xhigh.out_s) v(xend.launch_s) v(xend.out_s)
-.tran 50n 5.8u 0 100n
+.tran 50n 5.8u 0 10n
 
 * ---------------------------------------------------------------------------
 * Figures

@@ -18,9 +18,13 @@
 * One stop at each phase. The bridges drive vdd/2 until the first clock
 * edge, so the stop level lies above the highest vdd/2 and below the lowest
 * vdd. The run ends 1 us after done.
+* The sequencer's bridges cut ngspice's truncation tolerance to 1, which
+* doubles the time points outside the races. The race window caps the
+* step where the races need it, so the default of 7 is restored.
+set xtrtol=7
 echo phase: charge ext
 stop when v(run) > 0.9
-tran 50n 300u 0 100n uic
+tran 50n 300u 0 10n uic
 delete all
 echo phase: count ext
 stop when v(sel_int) > 0.9

@@ -7,12 +7,11 @@ Filtamp core alone: external counts 250 fF apart
 .include ../spice/arbiter.spice
 .include ../spice/pin_gates.spice
 .include ../spice/level_shift.spice
+.include race_window.spice
 
 * At ss, -40 C a near-tie in the arbiter resolves on currents well under
-* the default 1 pA absolute tolerance. The schematic core, without wiring,
-* stalls on avdd at a falling launch with the default truncation tolerance
-* of 7, so trtol is set to 1.
-.option abstol=1e-15 trtol=1
+* the default 1 pA absolute tolerance.
+.option abstol=1e-15
 
 .param cext=3.5p coffset=-0.125p cpad=0.3p
 .param period=590n tclock=1u tcount={tclock+36*period}
@@ -75,6 +74,8 @@ Rci     ci vlow_src 100k
 Xcore  avdd vlow 0 dp ci clk run chg sel_ext sel_int park_ext park_int pd dbl clr lost filtamp_core
 Xshift lost finish vlow avdd 0 level_shift
 
+Xwindow xcore.launch_b avdd xcore.out_s xcore.vs xcore.out_r xcore.vr xcore.xarb.ck vlow xcore.xarb.qs xcore.xarb.qr race_window
+
 .save v(lost)
 
 * ---------------------------------------------------------------------------
@@ -98,7 +99,7 @@ foreach offset -0.125p 0.125p
   alterparam coffset = $offset
   reset
   stop when time > $t_count
-  tran 50n 200u 0 100n uic
+  tran 50n 200u 0 10n uic
   let level = v(lost)[length(time) - 1]
   if level gt 0.375
     echo Error: lost is high before the count

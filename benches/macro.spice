@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 .include ../spice/filtamp_analog.spice
 .include seq_cosim.spice
+.include race_window.spice
 
 * At ss, -40 C a near-tie in the arbiter resolves on currents well under
 * the default 1 pA absolute tolerance, and ngspice stopped with "timestep
@@ -59,3 +60,9 @@ Cpad    dp 0 {cpad}
 Xanalog avdd 0 vlow_in dp clk run chg sel_ext sel_int park_ext park_int pd dbl clr cc0 cc1 cc2 cc3 finish filtamp_analog
 Xseq clk rst_n start code0 code1 code2 code3 range_dbl finish run chg sel_ext sel_int park_ext park_int pd dbl clr
 + cc0 cc1 cc2 cc3 done busy oor ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 ce8 ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 avdd 0 seq_cosim
+
+* Step cap in the core's races. The names are those of the extracted core,
+* whose nets keep the schematic's names with x1/n written x1_n.
+Xwindow xanalog.xcore.launch_b avdd xanalog.xcore.out_s xanalog.xcore.vs
++ xanalog.xcore.out_r xanalog.xcore.vr xanalog.xcore.xarb_ck xanalog.vlow
++ xanalog.xcore.xarb_qs xanalog.xcore.xarb_qr race_window

@@ -6,6 +6,7 @@ Decision offset of the sense chain against the reference chain
 .include ../spice/delay_chain.spice
 .include ../spice/arbiter.spice
 .include ../spice/level_shift.spice
+.include race_window.spice
 
 * At ss, -40 C the mutex resolves a near-tie over a hundred ns on currents
 * of a few pA, which the default absolute tolerance of 1 pA cannot follow.
@@ -69,8 +70,10 @@ Cw_or     out_r    0  8f
 Cw_launch launch_b 0  15f
 Cw_finish finish   0  5f
 
+Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow xarb.qs xarb.qr race_window
+
 .save v(lost) v(vs) v(vr)
-.tran 50n 2100n 0 50n
+.tran 50n 2100n 0 10n
 
 * ---------------------------------------------------------------------------
 * Figures
