@@ -7,16 +7,29 @@ CODE    ?= 3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all convert test unit signoff pending crossings results clean
+.PHONY: all convert convert-check test unit signoff pending crossings results clean
 
 all: seq-vvp layout
 
 include mk/seq.mk
 include mk/layout.mk
 
-# one conversion at typical
-convert: seq-vvp
-	$(PYTHON) -m filtamp.convert --cext $(CEXT) --code $(CODE) $(if $(OFFSET),--offset $(OFFSET))
+# ---------------------------------------------------------------------------
+# One conversion at typical on the extracted core
+# ---------------------------------------------------------------------------
+# Each value is joined to its option with =, so that a negative OFFSET is not
+# read as an option.
+CONVERT_ARGS = --cext=$(CEXT) --code=$(CODE) $(if $(OFFSET),--offset=$(OFFSET)) $(if $(RLEAK),--rleak=$(RLEAK))
+CORE_SCHEMATIC := spice/filtamp_core.spice spice/delay_chain.spice spice/arbiter.spice spice/pin_gates.spice
+
+convert: seq-vvp build/extracted/filtamp_core.spice
+	$(PYTHON) -m filtamp.convert $(CONVERT_ARGS)
+
+convert-check:
+	@$(PYTHON) -m filtamp.convert $(CONVERT_ARGS) --check
+
+build/extracted/filtamp_core.spice: build/gds/filtamp_core.gds $(CORE_SCHEMATIC) signoff/filtamp_core.toml
+	$(SIGNOFF) extract signoff/filtamp_core.toml filtamp_core
 
 # unit tests, both Yosys readers, then sign-off of every configuration
 # (the sequencer testbench is the logic bench of signoff/filtamp.toml)

@@ -74,10 +74,10 @@ def test_convert_refuses_bad_arguments(arguments, capsys, tmp_path):
 
 
 def test_convert_takes_one_unit_rule():
-    args = convert.argparse.Namespace(cext="3500f", code=3, offset="-20f")
-    assert convert.check(args) == pytest.approx((3.5, -0.02))
-    args = convert.argparse.Namespace(cext="3.5", code=3, offset="-0.02")
-    assert convert.check(args) == pytest.approx((3.5, -0.02))
+    args = convert.argparse.Namespace(cext="3500f", code=3, offset="-20f", rleak=None)
+    assert convert.check(args) == pytest.approx((3.5, -0.02, None))
+    args = convert.argparse.Namespace(cext="3.5", code=3, offset="-0.02", rleak=None)
+    assert convert.check(args) == pytest.approx((3.5, -0.02, None))
 
 
 def test_run_folders_are_numbered(tmp_path):

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import resource
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +17,7 @@ SEQUENCER = "$ROOT/build/seq/filtamp_seq.vvp"
 FIGURES = ("count_ext", "count_int", "code_out", "conversion_us", "supply_ua")
 _LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
 _FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|meas\w*\s.*failed!.*)$")
+_PHASE = re.compile(r"^phase:\s*(.*\S)")
 
 
 @dataclass
@@ -84,8 +87,9 @@ def inline_text(text, folder, seen=()):
     return [line for line in lines if line.strip().lower() != ".end"]
 
 
-def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, title="Filtamp conversion", body=BENCH):
-    """A conversion deck: models, cells, the analog top, the sequencer and the bench."""
+def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, title="Filtamp conversion", body=BENCH,
+         extra=()):
+    """A conversion deck: models, cells, the analog top, the sequencer, the bench and any extra lines."""
     bits = [(code >> bit) & 1 for bit in range(4)]
     reading.code_pf(code)
     if not 0 < cext_pf < 20:
@@ -98,33 +102,75 @@ def deck(header, netlist, cext_pf, code, temp=None, vdd=None, cpad_pf=None, titl
     lines.append(f".param cext={cext_pf}p " + " ".join(f"code{bit}={value}" for bit, value in enumerate(bits)))
     if cpad_pf is not None:
         lines.append(f".param cpad={cpad_pf}p")
+    lines += extra
     return "\n".join(lines + [".end", ""])
 
 
-def run(folder, text, name="conversion", figures=None, progress=None):
+class Stopped(RuntimeError):
+    """A run that ngspice stopped, with the phase it stopped in and its own error line."""
+
+    def __init__(self, phase, line, log):
+        where = f"in phase {phase}" if phase else "before the first phase"
+        super().__init__(f"ngspice stopped {where}: {line} (log {log})")
+        self.phase, self.line, self.log = phase, line, log
+
+
+def follow(lines, progress=None):
+    """Read a run's output as it comes. Returns the text, the last phase and the first failure line.
+
+    progress, when given, is called with each 'phase:' line up to the first
+    failure and never after it, because ngspice goes on through the control
+    script once a transient has stopped.
+    """
+    kept, phase, failure = [], None, None
+    for line in lines:
+        kept.append(line)
+        if failure is None and (bad := _FAILURE.match(line)):
+            failure = bad[1].strip()
+            break
+        if match := _PHASE.match(line):
+            phase = match[1]
+            if progress:
+                progress(phase)
+    return kept, phase, failure
+
+
+def run(folder, text, name="conversion", figures=None, progress=None, image=None):
     """Run one deck in its own folder with the sequencer image linked beside it.
 
-    progress, when given, is called with each 'phase:' line of the run as
-    ngspice prints it.
+    A failure line stops the run at once, and the error quotes it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = ROOT / "build" / "seq" / "filtamp_seq.vvp"
+    image = Path(image) if image else ROOT / "build" / "seq" / "filtamp_seq.vvp"
     if not image.is_file():
         raise RuntimeError(f"{image} is missing; run make seq-vvp first")
     link = folder / "filtamp_seq.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(image)
     (folder / f"{name}.sp").write_text(text)
-    lines = []
-    with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+    log_path = folder / f"{name}.log"
+    # ngspice buffers its output into a pipe, which would hold back every phase
+    # line until the end, so it runs line-buffered where stdbuf is at hand.
+    command = ["ngspice", "-b", f"{name}.sp"]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
+    with subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"}) as job:
-        for line in job.stdout:
-            lines.append(line)
-            if progress and line.startswith("phase:"):
-                progress(line.split(":", 1)[1].strip())
+        lines, phase, failure = follow(job.stdout, progress)
+        if failure is not None:
+            job.terminate()
+        lines += job.stdout.readlines()
     log = "".join(lines)
-    (folder / f"{name}.log").write_text(log)
+    log_path.write_text(log)
+    if failure is not None:
+        raise Stopped(phase, failure, log_path)
     if job.returncode:
-        raise RuntimeError(f"ngspice exited {job.returncode}; see {folder / (name + '.log')}")
+        raise RuntimeError(f"ngspice exited {job.returncode}; see {log_path}")
     return parse_figures(log, figures) if figures else parse_log(log)
+
+
+def child_cpu_seconds():
+    """CPU time of every finished child process so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -79,19 +79,32 @@ against the sensor capacitance in
 ## Use
 
 ```
-make convert            # one conversion at typical on 3.5 pF (CEXT=2..5, CODE=0..15)
+make convert            # one conversion at typical on 3.5 pF (CEXT=2..5p, CODE=0..15)
 make test               # unit tests, both Yosys readers, layout, signoff runs, open items
 ```
 
-`make convert` prints both counts and the untrimmed reading,
+Both commands build what they need. `make convert` draws the core, extracts
+it with `signoff extract signoff/filtamp_core.toml filtamp_core` and runs one
+conversion of the whole macro at typical through the conversion deck of the
+sign-off top bench, with the extracted core and the V_low filter, the C_int
+array and the level shifter as schematics, so its counts are those of the
+macro benches. It prints both counts and the untrimmed reading,
 C(code) x N_ext / N_int, with 0.3 pF of pad on the pin. With the stored trim
-(`CODE=3 OFFSET=-0.02`, say) it also prints the trimmed reading. CEXT and
-OFFSET are in pF, with or without the unit (`3.5`, `3.5p`), or in fF with
-the unit (`3500f`, `-20f`). Every input is checked before the simulation
-starts, and a capacitance outside 2 to 5 pF, an offset beyond 1 pF either
-way, nan or inf is refused with an error. The run prints a line at each
-phase of the conversion (about 10 CPU-minutes at typical) and keeps its
-files in a new numbered folder under build/convert.
+(`CODE=3 OFFSET=-20f`, say) it also prints the trimmed reading.
+
+CEXT and OFFSET follow one rule: a bare number or one ending in p or pF is
+in pF, and one ending in f or fF is in fF (`3.5`, `3.5p`, `3500f`, `-20f`).
+`RLEAK=1G` adds a leakage resistor from the pin to ground, in Ohm or with k,
+M (mega), G or T. Every input is checked before the simulation starts, and a
+capacitance outside 2 to 5 pF, an offset beyond 1 pF either way, a leakage
+resistor under 100 MOhm, nan or inf is refused with an error.
+`make convert-check` checks the same inputs and stops there.
+
+The run prints a line at each phase of the conversion and keeps its files in
+a new numbered folder under build/convert (run_001, run_002 and so on). At
+its defaults it reads 91 and 90 counts and takes about 6 CPU-minutes. A run
+that ngspice stops prints `stopped`, the phase and ngspice's own error line,
+and exits with an error, with no later phase.
 
 `make test` needs the project's sign-off tool `signoff`, which judges every
 row of the specification over the corners. Only a run whose last line is
