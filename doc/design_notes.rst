@@ -587,3 +587,91 @@ too, and the same top deck with at most 10 ns stopped at 173.3 us. The
 slow top run at -40 C, 1.32 V and the slow sensitivity point at 5.0 pF,
 1.32 V were not rerun. These figures stand in for the stopped points in
 signoff/pending.
+
+2.17 make convert on the extracted core
+---------------------------------------
+
+``make convert`` simulated the schematic core, while every macro bench runs
+the extracted one and C_c is fitted to it, and at its defaults it stopped
+with "timestep too small" at 38.8 us at typ on that schematic path (design
+review, Review of the drawn core). It now extracts the drawn core with
+``signoff extract signoff/filtamp_core.toml filtamp_core`` and runs the
+deck of the top bench (``benches/conversion.spice`` with
+``benches/macro.spice``) on that netlist, with the V_low filter, the C_int
+array and the level shifter as schematics. The models, options and
+start-up file are those that sign-off writes for its macro benches, and
+the simulator options come from the sign-off configuration itself, so no
+deck is copied.
+
+At its defaults (3.5 pF, code 3, typ) it read 91 and 90 counts, an
+untrimmed reading of 3.539 pF, 150.7 us and 0.232 uA, in 356 s of CPU
+(``make convert``, extracted core). With a 1 GOhm leakage resistor from the
+pin to ground (``make convert RLEAK=1G``) the same conversion ran through
+and read 89 and 91 counts (3.423 pF, 354 s). Pin-leakage conversions had
+been seen to stop on the extracted core in the design review (Review of
+the drawn core). Both are single runs at typ, and no other corner was run.
+
+ngspice writes into a pipe in blocks, so the phase lines of a run came only
+at its end. The runner now starts ngspice line-buffered through
+``stdbuf``. ngspice also goes on through the control script after a
+transient stops, and echoed the later phases. The runner now stops ngspice
+at its first failure line and quotes that line with the phase it came in.
+
+2.18 Pin park and V_low in the internal count
+---------------------------------------------
+
+The internal count moved with the external capacitor at one code. The node
+that carries the external count into the internal one is the pin ``dp``,
+through its park onto V_low. The external count ends with the sense rail
+about 30 mV below ``vr`` (the decision offset of the drawn core), so the pin
+is left 48 to 53 mV below the idle V_low. The slow park (4 um PMOS) then charges
+the sensor back from V_low during the 20 us charge of ``ci`` and still
+leaves the pin 0.9 mV (2.0 pF) and 0.6 mV (5.0 pF) low when the internal
+count starts. During that count V_low droops by about 15 mV under the
+count's own load, and the pin follows it through the park with a time
+constant of several microseconds, so the sensor becomes a reservoir of
+C_ext + 0.3 pF on V_low and on the reference rail behind it. During the
+external count ``ci`` plays the same part with C(code), which the trim
+takes up at 3.5 pF but which does not follow C_ext.
+
+The figures below come from hand runs of the ``make convert`` deck with
+the nodes saved (extracted core, typ, 1.2 V, code 3).
+
+=======================================  ==========  ==========  ==========
+Figure                                   2.0 pF      3.5 pF      5.0 pF
+=======================================  ==========  ==========  ==========
+Counts                                   56 and 90   91 and 90   126 and 90
+Pin at the end of the ext count          0.6969 V    0.7003 V    0.7019 V
+Pin at the start of the int count        0.74893 V   0.74914 V   0.74922 V
+V_low at the start of the int count      0.749821 V  0.749846 V  0.749840 V
+Rail less ``vr`` at the deciding race    -28.350 mV  -28.376 mV  -28.389 mV
+=======================================  ==========  ==========  ==========
+
+The sense rail agreed within 10 uV at every launch of the internal count
+at all three capacitances, while ``vr`` differed between 2.0 and 5.0 pF
+by up to 0.67 mV at the sixth launch and by 31 uV at the race that ended
+the count. A run at 2.0 pF with both park devices of ``dp`` tied to an
+ideal 0.75 V source in place of V_low (a diagnostic copy of the netlist,
+not a project file) held the pin at 0.74999 V through the internal count
+and moved ``vr`` by up to 0.80 mV against the real park, so the park is
+the path. The same diagnostic at 5.0 pF stopped with "timestep too small"
+at 182.76 us, at the end of its internal count.
+
+A leakage resistor on the pin acts on V_low in the same way. With 1 GOhm
+at 3.5 pF, ``vr`` sat 72 to 76 uV lower through the whole internal count
+(about 0.73 nA through the park and the 100 kOhm filter), and the race that
+had ended the count at 90 (rail 28.376 mV below ``vr``) was won at
+28.298 mV, so the count read 91. That race is thus a tie to within 78 uV,
+and the 31 uV that C_ext moves ``vr`` by at that race is enough to flip a
+count at such a tie, though none of the three points above flipped. The
+tie point itself moves by about 1 mV with the time step in the present
+decks, so a single flip cannot be laid on this path alone until the decks
+cap the step in their race windows.
+
+The fix is in the core, not in the sequencer or the decks. Parking ``dp``
+and ``ci`` on a node of their own, a second V_low branch with its own
+filter from ``vlow_in`` in place of the filtered V_low that feeds ``vr``
+and the arbiter, keeps the sensor and any pin leakage off the reference.
+Both parks stay exact copies on that node, so their off leakage still
+cancels. The core then needs one more port and the analog top one more
+filter. This is open.
