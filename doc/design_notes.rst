@@ -604,7 +604,7 @@ the simulator options come from the sign-off configuration itself, so no
 deck is copied.
 
 At its defaults (3.5 pF, code 3, typ) it read 91 and 90 counts, an
-untrimmed reading of 3.539 pF, 150.7 us and 0.232 uA, in 356 s of CPU
+untrimmed reading of 3.539 pF, 150.7 us and 0.232 uA, in 353 and 356 s of CPU in two runs
 (``make convert``, extracted core). With a 1 GOhm leakage resistor from the
 pin to ground (``make convert RLEAK=1G``) the same conversion ran through
 and read 89 and 91 counts (3.423 pF, 354 s). Pin-leakage conversions had
@@ -667,6 +667,17 @@ count at such a tie, though none of the three points above flipped. The
 tie point itself moves by about 1 mV with the time step in the present
 decks, so a single flip cannot be laid on this path alone until the decks
 cap the step in their race windows.
+
+At 1.08 V (same deck, ``.param vdd=1.08``) both 2.0 and 5.0 pF read 73
+internal counts, and ``vr`` at the deciding race differed by 54 uV. There
+a second node moves with the start time of the internal count. The top
+plates of the unselected C_int groups start at 0 V with the bench's
+supplies and are parked on V_low by one NMOS whose gate sits only 0.33 V
+above V_low, so they were still 15 to 31 mV low when the internal count
+started (0.7321 and 0.7191 V at 2.0 pF, 0.7349 and 0.7250 V at 5.0 pF).
+At 1.2 V they had settled within 0.6 mV. The firmware keeps V_low on, so
+in use these plates settle long before a conversion, but the macro benches
+start 12 us after power-up.
 
 The fix is in the core, not in the sequencer or the decks. Parking ``dp``
 and ``ci`` on a node of their own, a second V_low branch with its own
