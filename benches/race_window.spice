@@ -22,13 +22,15 @@
 .subckt race_window launch_b avdd out_s vs out_r vr strobe vlow qs qr
 .param race_step=0.5n latch_step=30p
 
-* A rail under 0.3 V reads as idle, so an unpowered chain keeps it closed.
+* A rail under 0.3 V reads as idle, so an unpowered chain keeps it closed,
+* and the window stays shut while avdd ramps up.
 Blaunch  idle   0 v = 1 / (1 + exp(-(v(launch_b) - v(avdd)/2) / 0.02))
 Bstrobe  fired  0 v = 1 / (1 + exp(-(v(strobe) - v(vlow)/2) / 0.02)) / (1 + exp(-(v(vlow) - 0.3) / 0.02))
 Bout_s   high_s 0 v = 1 / (1 + exp(-(v(out_s) - v(vs)/2) / 0.02)) / (1 + exp(-(v(vs) - 0.3) / 0.02))
 Bout_r   high_r 0 v = 1 / (1 + exp(-(v(out_r) - v(vr)/2) / 0.02)) / (1 + exp(-(v(vr) - 0.3) / 0.02))
-Bopen    open   0 v = (1 - v(idle)) * (1 - v(fired))
-+                   + v(idle) * (1 - (1 - v(high_s)) * (1 - v(high_r)) * (1 - v(fired)))
+Bopen    open   0 v = ((1 - v(idle)) * (1 - v(fired))
++                   + v(idle) * (1 - (1 - v(high_s)) * (1 - v(high_r)) * (1 - v(fired))))
++                   / (1 + exp(-(v(avdd) - 0.9) / 0.02))
 
 * settling hold, 2 ns
 Rhold    open  held 1k
@@ -37,13 +39,15 @@ Chold    held  0    2p
 Bpacer   pace  0 v = 0.1 / (1 + exp(-(v(held) - 0.2) / 0.01)) * sin(2 * pi * time / (3 * race_step))
 Cpacer   pace  0 1f
 
-* Latch step. While either mutex output is between 10 and 90 % of vlow the
-* mutex regenerates with a time constant of about 0.15 ns at typ. A step
-* near that time constant leaves Newton's matrix nearly singular, and with
-* no voltage limiting in PSP103 the iterates then run to NaN, so the step
-* is held well under it for as long as the mutex is in flight.
+* Latch step. While the window is open and either mutex output is between
+* 10 and 90 % of vlow, the mutex regenerates with a time constant of about
+* 0.15 ns at typ. A step near that time constant leaves Newton's matrix
+* nearly singular, and with no voltage limiting in PSP103 the iterates then
+* run to NaN, so the step is held well under it while the mutex is in
+* flight.
 Bmid     mid   0 v = 1 - (1 - 1 / (1 + exp(-(v(qs) - 0.1*v(vlow)) / 0.01)) / (1 + exp(-(0.9*v(vlow) - v(qs)) / 0.01)))
 +                      * (1 - 1 / (1 + exp(-(v(qr) - 0.1*v(vlow)) / 0.01)) / (1 + exp(-(0.9*v(vlow) - v(qr)) / 0.01)))
-Blatch   fine  0 v = 0.1 / (1 + exp(-(v(mid) - 0.2) / 0.01)) * sin(2 * pi * time / (3 * latch_step))
+Blatch   fine  0 v = 0.1 / (1 + exp(-(v(mid) - 0.2) / 0.01)) / (1 + exp(-(v(held) - 0.2) / 0.01))
++                  * sin(2 * pi * time / (3 * latch_step))
 Clatch   fine  0 1f
 .ends race_window

@@ -569,10 +569,8 @@ wrapper with every terminal voltage held within 10 V of ground ran all
 three through: the chain's k was unchanged to four digits, all 30 offset
 samples ran (24 of the 26 that had run before gave the same offset, and two
 moved by one 0.25 mV step of the bisection), and the core read 33 and 35
-counts. The cure belongs in the simulator's OSDI load, in the kit's model
-or in the simulator set-up of the sign-off tool, none of which the project
-changes, so the decks keep the settings of section 2.15 and every point
-that still stops is recorded with its time.
+counts. Section 2.19 finds why Newton's matrix goes bad at these points,
+and the decks now keep the step away from them.
 
 On the extracted core of section 1.14 the stops came at more points. In
 its sign-off run the top deck stopped at slow (96.06 us, and 124.5 us at
@@ -585,8 +583,8 @@ points and the offset samples through. Hand runs of the slow top deck with
 steps of at most 30 ns and of the slow core bench with at most 10 ns ran
 too, and the same top deck with at most 10 ns stopped at 173.3 us. The
 slow top run at -40 C, 1.32 V and the slow sensitivity point at 5.0 pF,
-1.32 V were not rerun. These figures stand in for the stopped points in
-signoff/pending.
+1.32 V were not rerun. Neither the wrapper nor those hand runs is quoted
+any more, since the decks of section 2.19 run these points themselves.
 
 2.17 make convert on the extracted core
 ---------------------------------------
@@ -686,3 +684,85 @@ and the arbiter, keeps the sensor and any pin leakage off the reference.
 Both parks stay exact copies on that node, so their off leakage still
 cancels. The core then needs one more port and the analog top one more
 filter. This is open.
+
+2.19 Steps in the race windows
+------------------------------
+
+Every stop of sections 2.14 to 2.16 sat in or just after a race. Two
+mechanisms were found in hand runs of the sign-off decks, with every node
+saved around the stop.
+
+- The regenerating mutex. In the arbiter deck at typ with the step held
+  under 0.25 ns, ngspice stopped with a NaN at 9.86 us, in race 15 (0 mV
+  from the tie), while ``qr`` fell from 0.29 to 0.14 V over the last two
+  steps of 0.18 and 0.20 ns. The mutex then regenerates with a time
+  constant of about 0.14 ns. An implicit step of about that length cancels
+  the capacitive term of the two cross-coupled nodes against their
+  negative conductance, Newton's matrix is nearly singular, its update
+  runs to kilovolts, and PSP103 has no voltage limiting to stop it. Shorter
+  and longer steps both pass, which is why every setting of section 2.15
+  only moved the stops.
+- Coarse steps after a race. In the chain deck at slow (three cores, 1 TOhm
+  shunts) the step grew from 0.5 to 10 ns over 40 ns after the race had
+  settled, and the next step failed at 0.659 us. At that point the stack
+  midpoints of every chain sat past their rails (``m1`` and ``m3`` at
+  -0.25 V, ``p2`` and ``p4`` at 1.27 V on a 1.08 V rail), held by
+  subthreshold currents alone. With 1 GOhm and 10 GOhm shunts in place of
+  1 TOhm the same deck still stopped (4.25 and 1.86 us), so a shunt is no
+  cure. With steps of at most 20 ns it stopped at 3.64 us, and with 10 and
+  5 ns it ran through (64 and 66 s of CPU).
+
+``benches/race_window.spice`` holds the cure, a step cap that switches
+with the races and has no breakpoints. It reads the nodes of one core
+through B-sources and drives a capacitor of its own, so it draws nothing
+from the circuit. ngspice keeps the truncation error of every charge under
+its tolerance, so a capacitor driven by a sine of period 3 x ``race_step``
+holds the step under ``race_step`` while the sine is on, and sets no limit
+while it is off. The window opens at the rising launch and stays open
+until the strobe rises, so an undecided mutex keeps it open. At the
+falling launch it stays open while either chain output or the strobe is
+high, and then for about 3 ns more while the slave settles. A second sine
+of period 3 x ``latch_step`` (30 ps) runs while the window is open and
+either mutex output is between 10 and 90 % of V_low. Both stay off while
+avdd ramps up, where they first held the step at 20 ps for 0.4 us. Outside
+the windows every deck steps at up to 10 ns.
+
+The window was calibrated on the arbiter deck at slow. With ``race_step``
+at 0.5 ns the longest step in any window was 0.43 ns, and the deck ran
+through with 8015 time points (it stopped at 2.78 us before). The
+decisions of the arbiter deck at four values of ``race_step``, with the
+latch step in place, are listed below (hand runs of the sign-off deck;
+races 7 to 23 step from +8 mV to -8 mV across the tie).
+
+==========  ===================================  ======================  =======
+Corner      2 ns and 1 ns against 0.5 ns         0.5 ns against 0.25 ns  CPU
+==========  ===================================  ======================  =======
+slow        same decisions                       same decisions          58.6 s
+typ         2 ns: tie 1 mV higher, 1 ns: same    differ at -2 mV only    29.1 s
+fast        2 ns: same, 1 ns: 8 wrong decisions  same decisions          23.3 s
+==========  ===================================  ======================  =======
+
+The CPU column is the 0.5 ns run. At slow most of it goes into the near-tie
+races, where the latch step holds for the whole resolution. 0.5 ns is
+therefore the largest ``race_step`` that gives the same decisions as half
+of it outside a tie band of 2 mV either side of the tie at every corner,
+with the capture of section 1.12. Without the latch step the 0.25 ns run at typ stopped at
+9.86 us, as above.
+
+The sequencer's bridges make ngspice cut its truncation tolerance to 1,
+which halves the steps that the tolerance allows everywhere and shrinks the
+window's steps below the calibration. The conversion deck therefore
+restores the default of 7 (``set xtrtol=7``), and the core bench drops its
+own ``trtol=1``. The typical top run then reads the same counts as the deck
+before these changes (126 and 102, 4.9412 pF, 178.39 us, and 153 and 124
+at -40 C, 1.32 V), in hand runs on a loaded machine of 479 s of CPU,
+against 496 s for the deck before and 753 s with the window but a
+tolerance of 1 (``signoff sim signoff/filtamp.toml top --corner typ`` and
+hand copies of its run folder).
+
+In the core bench at slow with 3.5 pF, the first count (72 races) took
+47 609 time points and 231 s of CPU. A counting cycle holds a median of
+362 points, half of them inside the windows, which are open for a median
+of 38 ns a cycle and at most 92 ns. That puts a whole conversion at about
+400 s of CPU at typ, four times the 100 s aim, which is missed.
+

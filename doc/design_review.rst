@@ -73,7 +73,8 @@ The findings and their cover are listed below.
      - The capture samples on a completion strobe and holds the decision
        before either chain output falls.
      - ``arbiter`` bench, row ``capture_margin`` (1 ns or more) at every
-       corner. The extracted core is not drawn yet.
+       corner, on the schematic arbiter with the extracted wiring entered
+       by hand. The extracted core's capture runs in every macro bench.
    * - R6
      - With no reset on the capture, the first count after power-up or the
        internal count after the external one can read 0.
@@ -130,10 +131,11 @@ The findings and their cover are listed below.
        drawn core with more switched capacitance (C_sw of 23 fF instead of
        20 fF gives 3.96 counts per 250 fF at 1.08 V) would pass unseen.
      - serious
-     - Once the core is drawn, CI extracts it before the macro benches run
-       and ``filtamp_core`` takes the extracted netlist in every macro
-       bench; a missing netlist fails the run.
-     - Not built yet. The drawn core is pending.
+     - CI extracts the drawn core before the macro benches run, and
+       ``filtamp_core`` takes the extracted netlist in every macro bench.
+     - Every macro row. ``filtamp_core`` has its layout in
+       signoff/filtamp.toml, and a missing GDS or extraction fails the
+       run.
    * - S3
      - With ``start`` undefined, firmware that holds ``start`` until
        ``done`` starts a second conversion that clears the counts, and a
@@ -224,20 +226,19 @@ corners and crossings. The findings and their cover are listed below.
      - serious
      - Stalls traced to a near-tie at 1 pA tolerance, to V_low still
        rising at the first charge, and to Newton iterates that run to NaN
-       (design notes, sections 2.1, 2.11 and 2.15); the double-range plates
-       are tied while unused (section 1.13). top, coldstart, standby and
-       sensitivity are plain decks, the runner is gone, and each deck keeps
-       one step setting at every corner. The NaN stops are not cured: the
-       sensitivity deck at typ with 2.0 pF and 1.32 V, 4 of 30 offset
-       samples and the extracted core at slow with 3.5 pF still stop, and
-       are listed in signoff/pending.
+       where a regenerating mutex meets a step of about its time constant
+       or a coarse step follows a race (design notes, sections 2.1, 2.11,
+       2.15 and 2.19). top, coldstart, standby and sensitivity are plain
+       decks, the runner is gone, and every deck has one step setting at
+       every corner: the race window of section 2.19 and 10 ns elsewhere.
      - Every macro bench at every corner in the sign-off run.
    * - C6
      - A conversion cost 222 to 311 CPU-seconds and CI 52 to 69 minutes.
      - serious
      - Decks end at ``done``, save only their nodes and run only the counts
-       a row needs. A typical conversion still costs about 200 s (design
-       notes, section 2.10), so the 100 s aim is missed.
+       a row needs. With the race windows a typical conversion costs about
+       400 s on the extracted core (design notes, section 2.19), so the
+       100 s aim is missed.
      - CPU time of each bench in the closing record of the sign-off run.
    * - C7
      - The conversion time was judged at code 3, not at the trimmed code.
@@ -385,3 +386,143 @@ their cover are listed below.
      - minor
      - Open. The sequencer forces ``dbl`` low in power-down.
      - Row ``standby_current`` (measured with ``dbl`` low).
+
+6. Review of the drawn core
+===========================
+
+The drawn and extracted core was reviewed by a clean-clone run of the
+project's tests, by reading the netlists, benches, layout script and
+records, and by short runs of the arbiter and chain decks at slow and typ
+with saved waveforms. The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The slow arbiter deck stopped at 2.78 us with steps up to 5 ns and
+       ran with 1 ns; every slow macro row, both arbiter rows, the offset
+       row and the chain_load fault were open on simulator stops listed as
+       tool faults.
+     - serious
+     - Race windows with a latch step, 10 ns elsewhere, in every deck that
+       runs races (design notes, section 2.19). The 'tool:' rows for
+       simulator stops are gone from signoff/pending.
+     - Every macro and block row at every corner in one sign-off run; the
+       chain_load fault at all three corners.
+   * - E2
+     - Near-tie decisions depended on the time step.
+     - serious
+     - The same race window in every deck; the decisions at 2, 1, 0.5 and
+       0.25 ns compared at three corners (design notes, section 2.19).
+     - ARBITER_COVER
+   * - E3
+     - The capture latch, not the mutex, decided near a tie.
+     - serious
+     - ARBITER_FIX
+     - ARBITER_ROWS
+   * - E4
+     - k is about 14 counts/pF at ff, 125 C, 1.08 V and the rail leaks
+       6.49 nA at fast.
+     - serious
+     - HOTEND_FIX
+     - HOTEND_ROWS
+   * - E5
+     - A conversion cost 6.2 to 7.6 CPU-minutes on the extracted core.
+     - serious
+     - The sequencer's bridges no longer cut the truncation tolerance to 1
+       in the conversion deck, and races get their own step. A typical
+       conversion still costs about 400 s (design notes, section 2.19), so
+       the 100 s aim is missed.
+     - CPU time of each bench in the closing record of the sign-off run;
+       CI wall time in the README.
+   * - E6
+     - ``make convert`` ran the schematic and stopped at its defaults;
+       ``OFFSET=-20f`` was refused; a stopped run printed later phases.
+     - serious
+     - It runs the extracted core through the top bench's deck, takes
+       negative offsets and quotes the simulator's error line (design
+       notes, section 2.17).
+     - ``make convert`` in CI; tests/test_convert.py through the command
+       line.
+   * - E7
+     - The internal count moved with the external capacitor.
+     - moderate
+     - Traced to ``dp``, parked on V_low, which feeds V_low and ``vr``
+       through the park during the internal count (design notes, section
+       2.18). The fix, a V_low branch of its own for the parks, needs a core
+       port and is not made.
+     - Pending item ``carry_over``; ``make convert RLEAK=1G`` runs.
+   * - E8
+     - The chains' extracted loads are unbalanced, the arbiter and offset
+       decks run hand-entered loads, and the layout script is long.
+     - moderate
+     - HOTEND_BALANCE
+     - Pending item ``layout_script``.
+   * - E9
+     - Pending reasons quoted hand runs and a wrapper outside the project;
+       review rows were stale; C_c was fitted on judged points.
+     - moderate
+     - signoff/pending quotes only committed decks; rows C5, C6, R5 and S2
+       are current. C_c is not yet refitted on unjudged points.
+     - The pending list against the sign-off report; pending item
+       ``c_c_fit``.
+   * - E10
+     - The double range's ratio drifts, well capacitance is missing from
+       C_c, and .ci/run was fragile.
+     - minor
+     - .ci/run checks for ``patch``, takes pytest from apt where pip is
+       refused, and prints signoff/pending on every exit. The double range
+       and the well capacitance are open.
+     - .ci/run with an empty HOME; pending item ``double_range``.
+
+7. Review of the repairs
+========================
+
+The plan change (a strobe that waits for the mutex, race-window steps) was
+reviewed by arithmetic on recorded figures. The findings and their cover
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At an exact tie the mutex never resolves within the high phase.
+     - serious
+     - ARBITER_Q1
+     - ARBITER_ROWS
+   * - Q2
+     - A window after the rising edge alone misses the falling launch and
+       the capture.
+     - serious
+     - The window opens at both launch edges and closes when the strobe
+       and the slave have settled (design notes, section 2.19).
+     - Every deck that runs races.
+   * - Q3
+     - A breakpoint train costs 150 to 190 CPU-s a conversion.
+     - serious
+     - No breakpoints: the cap comes from the truncation error of a sine
+       that runs only inside the window.
+     - Time points per race in the design notes, section 2.19.
+   * - Q4
+     - Padding the reference launch would fail the current row.
+     - serious
+     - HOTEND_Q4
+     - Row ``supply_current``.
+   * - Q5
+     - 16.4 counts/pF needs about 1.7 nA of rail leakage at ff, 125 C,
+       1.08 V.
+     - serious
+     - HOTEND_Q5
+     - Row ``counts_per_250ff_supply`` at fast, 1.08 V.
