@@ -105,105 +105,251 @@ Cw_finish finish   0  5f
 
 Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow race_window
 
-.save v(lost) v(xarb.ck) v(xarb.en) v(launch_b) v(vlow)
+.save v(lost) v(xarb.ck) v(xarb.en) v(xarb.qs) v(xarb.qr) v(xarb.wr) v(launch_b) v(vlow)
 .tran 50n 16.93u 0 50n
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-* Race k launches at 1000 ns + k x 590 ns. The hold of race k runs from the
-* slave closing (ck falls) to the master's first opening (en rises) after
-* the strobe of that race. lost is
-* read 500 ns after each launch, when only the capture holds it. Expected
-* decisions are 1 for lost, 0 for won and 2 for a near-tie that may go either
-* way but must resolve.
+* Race k launches at 1000 ns + k x 590 ns and its launch falls 295 ns later.
+* A race is decided when the strobe rises before the launch falls. lost is
+* read 500 ns after each launch, when only the capture holds it, as 0 (won),
+* 1 (lost) or 2 (neither), and the mutex's own decision is read at the
+* strobe.
+*
+* The near-tie races step by 1 mV, and the tie is placed with as many of
+* them above it as were read as won, which is midway between the last won
+* and the first lost race when the decisions step once. Races within 2 mV of
+* the tie (tie_band) form the tie band, where a race may go either way or
+* stay undecided. The band is 2 mV because at fast the first run reads races
+* up to 1.5 mV from the tie either way, where 0.125 ns steps give a single
+* step (Filtamp design notes, section 1.16). Outside the band a near-tie race
+* must be won above the tie and lost below it, and:
+*   capture_setup_ns         master closing (en falls) less the decision
+*                            settling, worst race; the decision has settled
+*                            when the mutex output that falls reaches 10 %
+*                            of the rail and, in a race lost, wr reaches 90 %
+*   decision_errors          races read as neither level, against the
+*                            expected result or against the mutex, races
+*                            left undecided, and undecided races anywhere
+*                            that did not keep the previous result
+*   half_step_disagreements  races read differently in a second run with
+*                            race_step halved
+* capture_margin_ns is the hold of every decided race, the slave closing
+* (ck falls) to the master's next opening (en rises). undecided_races counts
+* the races, tie band included, that fired no strobe; it is reported and has
+* no limit. All figures but the last come from the first run.
 
 .control
-run
-
-* a run cut short by a convergence failure prints no figures
-let t_last = time[length(time)-1]
-if t_last lt 16.9e-6
-  quit 1
-end
-
 compose expected values 0 1 0 1 0 1 0 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 0 1 0
+* sense rail less V_low; compose reads a bare minus sign as a subtraction
+compose level_mv values (-150) (-150) 450 (-150) 150 (-150) 450 8 7 6 5 4 3 2 1 0
++                       (-1) (-2) (-3) (-4) (-5) (-6) (-7) (-8) 150 (-150) 150
 let races = length(expected)
-meas tran v_rail find v(vlow) at=16.9u
-let half   = v_rail/2
-let low    = 0.1*v_rail
-let high   = 0.9*v_rail
-
-* capture hold on every race
+let tie_band = 2
+let captured_first  = vector(races)*0
+let captured_second = vector(races)*0
+let mutex_first     = vector(races)*0
+let decided_first   = vector(races)*0
+let setup_first     = vector(races)*0 + 1e9
 let hold_ns = 1e9
-let k = 1
-while k lt races - 1
-  let t_launch = 1000e-9 + k*590e-9
-  let t_strobe = -1
-  let t_close  = -1
-  let t_open   = -1
-  meas tran t_strobe when v(xarb.ck)=$&half rise=1 td=$&t_launch
-  if t_strobe lt t_launch
-    quit 1
-  end
-  meas tran t_close when v(xarb.ck)=$&half fall=1 td=$&t_strobe
-  meas tran t_open  when v(xarb.en)=$&half rise=1 td=$&t_strobe
-  if t_close lt t_strobe
-    quit 1
-  end
-  if t_open lt t_strobe
-    quit 1
-  end
-  let hold = (t_open - t_close)*1e9
-  if hold lt hold_ns
-    let hold_ns = hold
-  end
-  let k = k + 1
-end
 
-* decisions, and one step from lost to won across the tie
-let decision_errors = 0
-let steps = 0
-let last = -1
-let k = 0
-while k lt races
-  let t_read = 1500e-9 + k*590e-9
-  let sample = -1
-  meas tran sample find v(lost) at=$&t_read
-  if sample lt -0.5
+let pass = 0
+while pass lt 2
+  if pass gt 0
+    alterparam race_window race_step=0.25n
+    reset
+  end
+  run
+
+  * a run cut short by a convergence failure prints no figures
+  let t_last = time[length(time)-1]
+  if t_last lt 16.9e-6
     quit 1
   end
-  let decision = 2
-  if sample lt low
-    let decision = 0
-  end
-  if sample gt high
-    let decision = 1
-  end
-  let want = expected[k]
-  if decision eq 2
-    let decision_errors = decision_errors + 1
-  else
-    if want lt 2
-      if decision ne want
-        let decision_errors = decision_errors + 1
-      end
+
+  meas tran v_rail find v(vlow) at=16.9u
+  let half = v_rail/2
+  let low  = 0.1*v_rail
+  let high = 0.9*v_rail
+
+  let k = 0
+  while k lt races
+    * capture, read once the slave has settled
+    let t_launch = 1000e-9 + k*590e-9
+    let t_read = t_launch + 500e-9
+    let sample = -1
+    meas tran sample find v(lost) at=$&t_read
+    if sample lt -0.5
+      quit 1
+    end
+    let decision = 2
+    if sample lt low
+      let decision = 0
+    end
+    if sample gt high
+      let decision = 1
+    end
+    if pass eq 0
+      let captured_first[k] = decision
     else
-      if last ge 0
-        if decision ne last
-          let steps = steps + 1
+      let captured_second[k] = decision
+    end
+
+    * strobe, mutex, setup and hold, first run only
+    if pass eq 0
+      if k gt 0
+        let t_end = t_launch + 300e-9
+        let ck_peak = -1
+        meas tran ck_peak max v(xarb.ck) from=$&t_launch to=$&t_end
+        if ck_peak lt -0.5
+          quit 1
+        end
+        if ck_peak gt half
+          let decided_first[k] = 1
+          let t_strobe = -1
+          let t_close  = -1
+          meas tran t_strobe when v(xarb.ck)=$&half rise=1 td=$&t_launch
+          meas tran t_close  when v(xarb.en)=$&half fall=1 td=$&t_launch
+          if t_strobe lt t_launch
+            quit 1
+          end
+          if t_close lt t_launch
+            quit 1
+          end
+          let qs_strobe = -1
+          let qr_strobe = -1
+          meas tran qs_strobe find v(xarb.qs) at=$&t_strobe
+          meas tran qr_strobe find v(xarb.qr) at=$&t_strobe
+          if qs_strobe lt -0.5
+            quit 1
+          end
+          if qr_strobe lt -0.5
+            quit 1
+          end
+          let t_settle = -1
+          if qr_strobe lt qs_strobe
+            let mutex_first[k] = 1
+            let t_input = -1
+            meas tran t_settle when v(xarb.qr)=$&low fall=1 td=$&t_launch
+            meas tran t_input  when v(xarb.wr)=$&high rise=1 td=$&t_launch
+            if t_input lt t_launch
+              quit 1
+            end
+            if t_input gt t_settle
+              let t_settle = t_input
+            end
+          else
+            meas tran t_settle when v(xarb.qs)=$&low fall=1 td=$&t_launch
+          end
+          if t_settle lt t_launch
+            quit 1
+          end
+          let setup_first[k] = (t_close - t_settle)*1e9
+
+          if k lt races - 1
+            let t_release = -1
+            let t_open    = -1
+            meas tran t_release when v(xarb.ck)=$&half fall=1 td=$&t_strobe
+            meas tran t_open    when v(xarb.en)=$&half rise=1 td=$&t_strobe
+            if t_release lt t_strobe
+              quit 1
+            end
+            if t_open lt t_strobe
+              quit 1
+            end
+            let hold = (t_open - t_release)*1e9
+            if hold lt hold_ns
+              let hold_ns = hold
+            end
+          end
         end
       end
-      let last = decision
+    end
+    let k = k + 1
+  end
+  let pass = pass + 1
+end
+
+* tie, from the first run, with the near-tie races 1 mV apart
+let won_near = 0
+let top_near = -1e9
+let k = 0
+while k lt races
+  if expected[k] eq 2
+    if captured_first[k] eq 0
+      let won_near = won_near + 1
+    end
+    if level_mv[k] gt top_near
+      let top_near = level_mv[k]
     end
   end
   let k = k + 1
 end
-if steps gt 1
-  let decision_errors = decision_errors + steps - 1
+let tie_mv = top_near + 0.5 - won_near
+
+let capture_setup_ns = 1e9
+let decision_errors = 0
+let undecided_races = 0
+let half_step_disagreements = 0
+let k = 0
+while k lt races
+  let decision = captured_first[k]
+  let want = expected[k]
+  let outside = 1
+  if abs(level_mv[k] - tie_mv) le tie_band
+    let outside = 0
+  end
+  if want eq 2
+    if outside eq 1
+      let want = 1
+      if level_mv[k] gt tie_mv
+        let want = 0
+      end
+    end
+  end
+  if decision eq 2
+    let decision_errors = decision_errors + 1
+  end
+  if want lt 2
+    if decision ne want
+      let decision_errors = decision_errors + 1
+    end
+  end
+
+  if k gt 0
+    if decided_first[k] eq 0
+      let undecided_races = undecided_races + 1
+      if decision ne captured_first[k-1]
+        let decision_errors = decision_errors + 1
+      end
+      if outside eq 1
+        let decision_errors = decision_errors + 1
+      end
+    else
+      if outside eq 1
+        if decision ne mutex_first[k]
+          let decision_errors = decision_errors + 1
+        end
+        if setup_first[k] lt capture_setup_ns
+          let capture_setup_ns = setup_first[k]
+        end
+      end
+    end
+  end
+
+  if outside eq 1
+    if captured_second[k] ne decision
+      let half_step_disagreements = half_step_disagreements + 1
+    end
+  end
+  let k = k + 1
 end
 
 let capture_margin_ns = hold_ns
-print capture_margin_ns decision_errors
+print capture_margin_ns capture_setup_ns decision_errors undecided_races half_step_disagreements tie_mv
+
+* race by race, for the log
+print captured_first captured_second mutex_first decided_first setup_first
 .endc
 .end

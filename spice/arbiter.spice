@@ -22,38 +22,51 @@ XPR2 qr   qs   vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 XNR1 qr   r    mr   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNR2 mr   qs   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* Decision buffer on qr and a matching dummy on qs keep the two mutex
-* outputs equally loaded.
-XPD1 dec  qr   vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XND1 dec  qr   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPD2 dum  qs   vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XND2 dum  qs   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* ---------------------------------------------------------------------------
+* Metastability filter
+* ---------------------------------------------------------------------------
+* ws rises once qr stands above qs by a PMOS threshold, and wr the other way
+* round, so neither rises while the mutex is still balanced. wr is the
+* decision that the master takes. The NMOS are minimum so that they only
+* hold the outputs low while the mutex resolves.
+
+XPF1 ws   qs   qr   vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNF1 ws   qs   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPF2 wr   qr   qs   vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNF2 wr   qr   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ---------------------------------------------------------------------------
 * Completion strobe
 * ---------------------------------------------------------------------------
-* Two NANDs with swapped inputs give s and r the same load. The NOR and its
-* load delay the strobe by a few ns so that the mutex settles first. The
-* drawn wiring of done is about 6 fF, so its MIM is the minimum.
+* ckb falls once s and r are high, the filter has decided and the master is
+* still open (en), and ck then holds it low until a chain output falls. A
+* race that the mutex has not decided by the falling launch, which closes
+* the master, fires no strobe, so the slave keeps the previous result. s and
+* r each drive one upper and one lower NMOS of the two branches and a double
+* PMOS, as much as the two NANDs of the earlier strobe.
 
-XPA1 na   s    vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPA2 na   r    vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNA1 na   s    ma   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNA2 ma   r    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* The long NMOS slows the fall of ckb, so that the master closes at least
+* 1 ns after its input has settled at fast. It sits next to ckb so that the
+* charge of the inner nodes cannot pull ckb down ahead of it. Its gate on
+* clrb also keeps the strobe off under clear.
+XNC9 ckb  clrb nt   vss  sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-XPB1 nb   r    vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPB2 nb   s    vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNB1 nb   r    mb   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNB2 mb   s    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC1 nt   s    n1   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC2 n1   r    nm   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC3 nt   r    n2   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC4 n2   s    nm   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC5 nm   ws   nd   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC6 nm   wr   nd   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC7 nd   en   vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNC8 nd   ck   vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-XPO1 done na   po   vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPO2 po   nb   vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNO1 done na   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNO2 done nb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCO  done vss  cap_cmim w=1.15u l=1.15u
+XPC1 ckb  s    vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPC2 ckb  r    vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPC3 pw   wr   vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPC4 ckb  ws   pw   vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPC5 pk   en   vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPC6 ckb  ck   pk   vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-XPK1 ckb  done vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNK1 ckb  done vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPK2 ck   ckb  vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNK2 ck   ckb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
@@ -81,8 +94,8 @@ XPL1 clrb clr  vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 XNL1 clrb clr  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * master, transparent while en is high
-XNT1 dec  en   a    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPT1 dec  enb  a    vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNT1 wr   en   a    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPT1 wr   enb  a    vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPM1 b    a    vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPM2 b    clrb vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNM1 b    a    mm   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
