@@ -214,6 +214,103 @@ off ``vlow`` and 1 fF off ``launch_b`` each cycle. The current is then
 limit. The launch nets (about 50 fF from ``avdd`` each cycle) and the
 arbiter's clocked nets are the largest parts that are left.
 
+1.16 Strobe that waits for the mutex
+------------------------------------
+
+The strobe of section 1.12 rose a fixed delay (a NAND pair, a NOR and the
+MIM on ``done``) after both chain outputs were high, 2.1 to 2.5 ns after the
+slower one. Near a tie the capture latch, not the mutex, then decided. In a
+race at 0 mV the mutex output settled 2.63 ns after the master had closed,
+and at ss, -40 C a near-tie takes over 100 ns to resolve, so no fixed delay
+bounds the wait (Filtamp design review, E3 and Q1).
+
+The strobe now waits for a metastability filter on the mutex. Each filter
+output is a PMOS whose gate is one mutex output and whose source is the
+other, with an NMOS pull-down on the same gate, so ``ws`` rises only once
+``qr`` stands a PMOS threshold above ``qs`` and ``wr`` only the other way
+round. ``wr`` is the master's input in place of the decision buffer and its
+dummy. One static gate drives ``ckb``. Its pull-down conducts while ``s``
+and ``r`` are high, ``ws`` or ``wr`` is high, and the master is still open
+(``en``) or the strobe has fired (``ck``), and each chain output drives one
+upper and one lower NMOS of its two branches and a 0.3 um PMOS, the load of
+the former NAND pair. A 0.15/3 um NMOS between ``ckb`` and the branches,
+its gate on ``clrb``, slows the fall of ``ckb`` so that the master closes
+at least 1 ns after its input has settled at fast. Placed below the
+branches it did not, because the charge of the inner nodes pulled ``ckb``
+down ahead of it (1.34 ns at fast with 3 um, 1.48 ns with 5 um).
+
+The master still opens on the rising launch and closes on the strobe's
+rise, and the slave is open while the strobe is high. The falling launch
+closes the master and drops ``en``, so a race that the mutex has not
+decided by then fires no strobe, and the slave keeps the previous result,
+which is one count more at a tie. A decided race holds its strobe until the
+first chain output falls, after the master has closed, and ``lost`` has
+settled within a few ns of that. Clear holds the strobe off and forces both
+latches as before.
+
+The arbiter bench (``signoff sim signoff/filtamp.toml arbiter --corner
+C``, schematic with the extracted wiring of the arbiter's ports entered by
+hand) gives the figures below. Setup, agreement and the half-step check are
+judged outside a tie band of 2 mV. The band is that wide because earlier
+sizings read races up to 1.5 mV from the tie either way at fast with the
+0.5 ns step of the race window, while hand runs of the same deck with a
+0.125 ns step gave a single step at the tie.
+
+======  =========  ==========  ===============  ===============  =======================  =======
+Corner  Hold (ns)  Setup (ns)  decision_errors  undecided_races  half_step_disagreements  Tie
+======  =========  ==========  ===============  ===============  =======================  =======
+typ     290.88     2.22        0                0                0                        -0.5 mV
+slow    288.36     3.85        0                1                0                        -0.5 mV
+fast    292.20     1.74        0                0                0                        -1.5 mV
+======  =========  ==========  ===============  ===============  =======================  =======
+
+The race left undecided at slow is the one at 0 mV, which fired no strobe
+and kept the result of the race before it. The deck has no row on
+``undecided_races``, since any count within the tie band is correct.
+
+The change takes out the decision buffer and its dummy, the NAND pair,
+the NOR and the MIM on ``done`` (1.3 um2, about 2 fF), and adds the filter
+and the strobe gate. The arbiter's inner nets carry 127.7 fF of extracted
+wiring against 116.5 fF before (every capacitor with a terminal on one of
+them, counted once), and the core's wiring is 494.0 fF against 484.5 fF
+(``signoff run signoff/filtamp_core.toml --only drc,lvs,pex``, both passing;
+the area is 5160 um2 against 5207 um2). The nets that switch in a race won
+are listed below with their extracted capacitance. The sum counts coupling
+between two of them twice.
+
+=================================================  ==========  ==========
+Nets switching in a race won                       Before      After
+=================================================  ==========  ==========
+``qs``, ``ms``                                     12.7 fF     12.0 fF
+``dum`` / ``ws``                                   2.6 fF      5.6 fF
+``na``, ``nb``, ``ma``, ``mb``, ``po``, ``done``   29.8 fF     -
+MIM on ``done``                                    about 2 fF  -
+``nt``, ``n1``, ``n2``, ``nm``, ``nd``, ``pk``     -           19.3 fF
+``ckb``, ``ck``                                    25.6 fF     34.9 fF
+``en``, ``enb``, ``enp``                           18.6 fF     25.7 fF
+Sum                                                91.3 fF     97.6 fF
+=================================================  ==========  ==========
+
+By that sum the wiring adds about 6 fF a cycle on ``vlow``. The enable now
+sits before the strobe in the row, which shortens ``launch_b`` from 16.8 to
+15.7 fF, and the chain outputs carry 6.95 fF (``out_s``) and 6.94 fF
+(``out_r``) against 7.30 and 8.16 fF, now balanced. The supply current
+measured on the extracted core fell. In a hand run of a copy of the core
+bench (extracted core at typ, 3.5 pF, 20 races won, not committed), the
+core drew 170.4 nA from ``vlow`` against 181.1 nA with the former arbiter,
+about 8 fF a cycle less at 1.3 nA per fF, and 115.1 nA from ``avdd``
+against 116.3 nA. On the schematic the arbiter bench drew 43.8 nA from
+``vlow`` in a race won against 44.4 nA before (hand runs). The part of the
+fall that the wiring does not explain was not broken down, and the top
+bench's supply current has not been rerun with this arbiter.
+
+While the sizes were chosen, seven of thirteen sizings stopped with a NaN
+in the first run, six at fast and one at typ, always in a near-tie race
+while the mutex regenerated with steps of 0.3 to 0.5 ns (the stop of
+section 2.16). The same sizings ran at fast with a 0.125 ns step. The
+committed circuit runs both passes at all three corners, but the stop can
+come back with any change to the circuit or the deck.
+
 2. Simulation
 =============
 

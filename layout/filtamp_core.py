@@ -65,9 +65,11 @@ REFGATE = dict(
 )
 
 # The mutex sits at the left end in mirror order, s on the left and r on the
-# right, so both inputs see the same wiring. The strobe, the enable and the
-# capture flip-flop follow in signal order to keep the clocked nets short,
-# since the wiring of every net that switches each cycle is drawn from vlow.
+# right, so both inputs see the same wiring. The filter, the enable, the
+# strobe and the capture flip-flop follow in signal order to keep the clocked
+# nets short, since the wiring of every net that switches each cycle is
+# drawn from vlow. The enable comes before the strobe and its long NMOS to
+# keep launch_b, which swings to avdd, close to the launch drivers.
 ARBITER = dict(
     body="vlow",
     pmos=[("XPS2", "vlow", "qr", "qs", 0.3, 0.13),
@@ -84,7 +86,7 @@ ARBITER = dict(
           ("XPE2", "en", "ck", "enp", 0.3, 0.13),
           ("XPC6", "ckb", "ck", "pk", 0.15, 0.13),
           ("XPC5", "pk", "en", "vlow", 0.15, 0.13),
-          ("XPK2", "vlow", "ckb", "ck", 0.3, 0.13),
+          ("XPK1", "vlow", "ckb", "ck", 0.3, 0.13),
           ("XPE3", "vlow", "en", "enb", 0.3, 0.13),
           ("XPT1", "wr", "enb", "a", 0.3, 0.13),
           ("XPM1", "b", "a", "vlow", 0.3, 0.13),
@@ -115,7 +117,7 @@ ARBITER = dict(
           ("XNC8", "nd", "ck", "vss", 0.15, 0.13),
           ("XNC7", "vss", "en", "nd", 0.15, 0.13),
           ("XNC9", "ckb", "clrb", "nt", 0.15, 3.0),
-          ("XNK2", "vss", "ckb", "ck", 0.3, 0.13),
+          ("XNK1", "vss", "ckb", "ck", 0.3, 0.13),
           ("XNE3", "enb", "en", "vss", 0.3, 0.13),
           ("XNT1", "wr", "en", "a", 0.3, 0.13),
           ("XNM1", "b", "a", "mm", 0.3, 0.13),

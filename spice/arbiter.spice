@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * arbiter.spice    NAND mutex with strobed capture flip-flop
 * ---------------------------------------------------------------------------
-* Every device is a minimum logic device on vlow. Inputs s, r, clr and
-* launch_b may sit above vlow, which only turns the PMOS gates on those
-* inputs harder off.
+* Every device but the strobe delay is a small logic device on vlow. Inputs
+* s, r, clr and launch_b may sit above vlow, which only turns the PMOS gates
+* on those inputs harder off.
 
 .subckt arbiter s r lost vlow vss clr launch_b
 
@@ -26,9 +26,8 @@ XNR2 mr   qs   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 * Metastability filter
 * ---------------------------------------------------------------------------
 * ws rises once qr stands above qs by a PMOS threshold, and wr the other way
-* round, so neither rises while the mutex is still balanced. wr is the
-* decision that the master takes. The NMOS are minimum so that they only
-* hold the outputs low while the mutex resolves.
+* round, so neither rises while qs and qr hover together. Each output loads
+* qs and qr alike. wr is the decision that the master takes.
 
 XPF1 ws   qs   qr   vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNF1 ws   qs   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -39,18 +38,20 @@ XNF2 wr   qr   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 * Completion strobe
 * ---------------------------------------------------------------------------
 * ckb falls once s and r are high, the filter has decided and the master is
-* still open (en), and ck then holds it low until a chain output falls. A
-* race that the mutex has not decided by the falling launch, which closes
-* the master, fires no strobe, so the slave keeps the previous result. s and
-* r each drive one upper and one lower NMOS of the two branches and a double
-* PMOS, as much as the two NANDs of the earlier strobe.
+* still open (en). ck then keeps the pull-down on until a chain output falls,
+* after the master has closed. A race that the mutex has not decided by the
+* falling launch fires no strobe, so the slave keeps the previous result.
+*
+* s and r each drive an upper and a lower NMOS of the two branches and one
+* 0.3 um PMOS, the load of the two NANDs of the former strobe.
 
-* The long NMOS slows the fall of ckb, so that the master closes at least
+* The long NMOS slows the fall of ckb so that the master closes at least
 * 1 ns after its input has settled at fast. It sits next to ckb so that the
-* charge of the inner nodes cannot pull ckb down ahead of it. Its gate on
-* clrb also keeps the strobe off under clear.
+* inner nodes cannot pull ckb down ahead of it by charge sharing. Its gate
+* on clrb keeps the strobe off under clear.
 XNC9 ckb  clrb nt   vss  sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
+* pull-down
 XNC1 nt   s    n1   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNC2 n1   r    nm   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNC3 nt   r    n2   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -60,6 +61,7 @@ XNC6 nm   wr   nd   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p p
 XNC7 nd   en   vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNC8 nd   ck   vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
+* pull-up
 XPC1 ckb  s    vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPC2 ckb  r    vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPC3 pw   wr   vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -67,8 +69,9 @@ XPC4 ckb  ws   pw   vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p p
 XPC5 pk   en   vlow vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPC6 ckb  ck   pk   vlow sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-XPK2 ck   ckb  vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNK2 ck   ckb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* strobe
+XPK1 ck   ckb  vlow vlow sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNK1 ck   ckb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ---------------------------------------------------------------------------
 * Master enable
