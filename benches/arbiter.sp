@@ -121,10 +121,11 @@ Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow race_window
 * them above it as were read as won, which is midway between the last won
 * and the first lost race when the decisions step once. Races within 2 mV of
 * the tie (tie_band) form the tie band, where a race may go either way or
-* stay undecided. The band is 2 mV because at fast the first run reads races
-* up to 1.5 mV from the tie either way, where 0.125 ns steps give a single
-* step (Filtamp design notes, section 1.16). Outside the band a near-tie race
-* must be won above the tie and lost below it, and:
+* stay undecided. The band is 2 mV because at fast, with 0.5 ns steps,
+* trial sizings read races up to 1.5 mV from the tie either way, where
+* 0.125 ns steps gave a single step (Filtamp design notes, section 1.16).
+* Outside the band a near-tie race must be won above the tie and lost below
+* it, and:
 *   capture_setup_ns         master closing (en falls) less the decision
 *                            settling, worst race; the decision has settled
 *                            when the mutex output that falls reaches 10 %
@@ -138,7 +139,8 @@ Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow race_window
 * capture_margin_ns is the hold of every decided race, the slave closing
 * (ck falls) to the master's next opening (en rises). undecided_races counts
 * the races, tie band included, that fired no strobe; it is reported and has
-* no limit. All figures but the last come from the first run.
+* no limit. Every figure but half_step_disagreements comes from the first
+* run.
 
 .control
 compose expected values 0 1 0 1 0 1 0 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 0 1 0

@@ -236,8 +236,9 @@ upper and one lower NMOS of its two branches and a 0.3 um PMOS, the load of
 the former NAND pair. A 0.15/3 um NMOS between ``ckb`` and the branches,
 its gate on ``clrb``, slows the fall of ``ckb`` so that the master closes
 at least 1 ns after its input has settled at fast. Placed below the
-branches it did not, because the charge of the inner nodes pulled ``ckb``
-down ahead of it (1.34 ns at fast with 3 um, 1.48 ns with 5 um).
+branches it gained little from its length (setup 1.34 ns at fast with
+3 um and 1.48 ns with 5 um, hand runs with a 0.125 ns step), because the
+inner nodes pulled ``ckb`` down ahead of it by charge sharing.
 
 The master still opens on the rising launch and closes on the strobe's
 rise, and the slave is open while the strobe is high. The falling launch
@@ -250,8 +251,8 @@ latches as before.
 
 The arbiter bench (``signoff sim signoff/filtamp.toml arbiter --corner
 C``, schematic with the extracted wiring of the arbiter's ports entered by
-hand) gives the figures below. Setup, agreement and the half-step check are
-judged outside a tie band of 2 mV. The band is that wide because earlier
+hand) gives the figures below, with the tie that the bench places. Setup,
+agreement and the half-step check are judged outside a tie band of 2 mV. The band is that wide because earlier
 sizings read races up to 1.5 mV from the tie either way at fast with the
 0.5 ns step of the race window, while hand runs of the same deck with a
 0.125 ns step gave a single step at the tie.
@@ -266,7 +267,10 @@ fast    292.20     1.74        0                0                0              
 
 The race left undecided at slow is the one at 0 mV, which fired no strobe
 and kept the result of the race before it. The deck has no row on
-``undecided_races``, since any count within the tie band is correct.
+``undecided_races``, since any count within the tie band is correct. The
+core bench on the extracted core reads 6 counts per 250 fF at typ at 2.0,
+3.5 and 5.0 pF (54 and 60, 89 and 95, 124 and 130 counts; ``signoff sim
+signoff/filtamp_core.toml core --corner typ``), where section 1.14 read 5.
 
 The change takes out the decision buffer and its dummy, the NAND pair,
 the NOR and the MIM on ``done`` (1.3 um2, about 2 fF), and adds the filter
@@ -307,8 +311,8 @@ bench's supply current has not been rerun with this arbiter.
 While the sizes were chosen, seven of thirteen sizings stopped with a NaN
 in the first run, six at fast and one at typ, always in a near-tie race
 while the mutex regenerated with steps of 0.3 to 0.5 ns (the stop of
-section 2.16). The same sizings ran at fast with a 0.125 ns step. The
-committed circuit runs both passes at all three corners, but the stop can
+section 2.16). The two of them that were tried with a 0.125 ns step ran
+at fast. The committed circuit runs both passes at all three corners, but the stop can
 come back with any change to the circuit or the deck.
 
 2. Simulation
