@@ -305,8 +305,17 @@ core drew 170.4 nA from ``vlow`` against 181.1 nA with the former arbiter,
 about 8 fF a cycle less at 1.3 nA per fF, and 115.1 nA from ``avdd``
 against 116.3 nA. On the schematic the arbiter bench drew 43.8 nA from
 ``vlow`` in a race won against 44.4 nA before (hand runs). The part of the
-fall that the wiring does not explain was not broken down, and the top
-bench's supply current has not been rerun with this arbiter.
+fall that the wiring does not explain was not broken down. The top bench
+on the extracted core reads a mean supply current of 0.2387 uA at typ
+against 0.2465 uA in section 1.15, and 4.935 pF for 5.0 pF untrimmed
+(132 and 107 counts, 184.9 us) (``signoff sim signoff/filtamp.toml top
+--corner typ``).
+
+With the chain outputs now equally loaded the reference chain is no longer
+the slower one at equal rails, so a count runs a few races longer. The 5.0
+pF conversion at code 4 at -40 C and 1.32 V in the same run took 213.8 us
+(159 and 129 counts), within the specification's 220 us limit, where
+signoff/pending quotes 207.3 us with the former arbiter.
 
 While the sizes were chosen, seven of thirteen sizings stopped with a NaN
 in the first run, six at fast and one at typ, always in a near-tie race
