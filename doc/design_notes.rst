@@ -317,6 +317,12 @@ pF conversion at code 4 at -40 C and 1.32 V in the same run took 213.8 us
 (159 and 129 counts), within the specification's 220 us limit, where
 signoff/pending quotes 207.3 us with the former arbiter.
 
+The offset bench at typ with 3 mismatch samples (``signoff sim
+signoff/filtamp.toml offset --corner typ --samples 3``) gave -4.375 mV for
+sample 2, and samples 1 and 3 stopped with a NaN at 1.597 and 1.008 us.
+With the former arbiter sample 2 stopped at 1.007 us and the other two ran.
+That deck still steps up to 50 ns through its races, with no race window.
+
 While the sizes were chosen, seven of thirteen sizings stopped with a NaN
 in the first run, six at fast and one at typ, always in a near-tie race
 while the mutex regenerated with steps of 0.3 to 0.5 ns (the stop of
