@@ -348,6 +348,14 @@ while k lt races
   let k = k + 1
 end
 
+* a deck in which no race outside the band fired its strobe has no figures
+if capture_setup_ns gt 1e8
+  quit 1
+end
+if hold_ns gt 1e8
+  quit 1
+end
+
 let capture_margin_ns = hold_ns
 print capture_margin_ns capture_setup_ns decision_errors undecided_races half_step_disagreements tie_mv
 
