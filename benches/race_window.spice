@@ -39,15 +39,15 @@ Chold    held  0    2p
 Bpacer   pace  0 v = 0.1 / (1 + exp(-(v(held) - 0.2) / 0.01)) * sin(2 * pi * time / (3 * race_step))
 Cpacer   pace  0 1f
 
-* Latch step. While the window is open and either mutex output is between
-* 10 and 90 % of vlow, the mutex regenerates with a time constant of about
-* 0.15 ns at typ. A step near that time constant leaves Newton's matrix
-* nearly singular, and with no voltage limiting in PSP103 the iterates then
-* run to NaN, so the step is held well under it while the mutex is in
-* flight.
+* Latch step. While both chain outputs are high and either mutex output is
+* between 10 and 90 % of vlow, the mutex regenerates, with a time constant
+* of about 0.15 ns at typ and far longer at ss, -40 C. A step near that time
+* constant leaves Newton's matrix nearly singular, and with no voltage
+* limiting in PSP103 the iterates then run to NaN, so the step is held well
+* under it until the mutex has decided, whatever the strobe does.
 Bmid     mid   0 v = 1 - (1 - 1 / (1 + exp(-(v(qs) - 0.1*v(vlow)) / 0.01)) / (1 + exp(-(0.9*v(vlow) - v(qs)) / 0.01)))
 +                      * (1 - 1 / (1 + exp(-(v(qr) - 0.1*v(vlow)) / 0.01)) / (1 + exp(-(0.9*v(vlow) - v(qr)) / 0.01)))
-Blatch   fine  0 v = 0.1 / (1 + exp(-(v(mid) - 0.2) / 0.01)) / (1 + exp(-(v(held) - 0.2) / 0.01))
+Blatch   fine  0 v = 0.1 / (1 + exp(-(v(mid) - 0.2) / 0.01)) * v(high_s) * v(high_r)
 +                  * sin(2 * pi * time / (3 * latch_step))
 Clatch   fine  0 1f
 .ends race_window
