@@ -18,10 +18,12 @@ Filtamp cold start: first reading after power-down against a warm one
 * is taken 1 us after its done.
 
 .control
-* The step is bounded at 10 ns: at ss, -40 C the mutex resolves a near-tie
-* over 20 to 30 ns, and a longer step across it gave Newton iterates that
-* ran to NaN, after which every shorter step failed too (Filtamp design
-* notes, section 2.15).
+* The race window caps the step in every race (Filtamp design notes,
+* section 2.19), and outside it the step is bounded at 10 ns, since coarser
+* steps after a race ran Newton's iterates to NaN at ss, -40 C. The
+* sequencer's bridges would cut the truncation tolerance to 1, which the
+* window does not need, so the default of 7 is restored.
+set xtrtol=7
 stop when v(done) > 0.9
 tran 50n 600u 0 10n uic
 let supply = v(rst_n)[length(time) - 1]

@@ -28,10 +28,12 @@ Vstep_on     step_on 0 0
 * and below the lowest vdd.
 
 .control
-* The step is bounded at 10 ns: at ss, -40 C the mutex resolves a near-tie
-* over 20 to 30 ns, and a longer step across it gave Newton iterates that
-* ran to NaN, after which every shorter step failed too (Filtamp design
-* notes, section 2.15).
+* The race window caps the step in every race (Filtamp design notes,
+* section 2.19), and outside it the step is bounded at 10 ns, since coarser
+* steps after a race ran Newton's iterates to NaN at ss, -40 C. The
+* sequencer's bridges would cut the truncation tolerance to 1, which the
+* window does not need, so the default of 7 is restored.
+set xtrtol=7
 stop when v(sel_int) > 0.9
 tran 50n 300u 0 10n uic
 let last = length(time) - 1

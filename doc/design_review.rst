@@ -420,12 +420,22 @@ with saved waveforms. The findings and their cover are listed below.
      - serious
      - The same race window in every deck; the decisions at 2, 1, 0.5 and
        0.25 ns compared at three corners (design notes, section 2.19).
-     - ARBITER_COVER
+     - Row ``arbiter_half_step``: the arbiter bench runs its races again
+       at half the step and counts the decisions that differ outside its
+       2 mV tie band, at every corner.
    * - E3
      - The capture latch, not the mutex, decided near a tie.
      - serious
-     - ARBITER_FIX
-     - ARBITER_ROWS
+     - The strobe waits for both chain outputs and for a metastability
+       filter on the mutex outputs (``ws``, ``wr``), so an undecided race
+       fires no strobe and keeps the previous result (design notes,
+       section 1.16).
+     - Rows ``capture_setup`` (1 ns or more), ``arbiter_decisions`` (the
+       capture against the mutex outside the tie band) and
+       ``capture_margin`` at every corner; ``undecided_races`` is printed.
+       The arbiter bench runs the schematic arbiter with the extracted
+       wiring entered by hand, not the extracted core, and no mismatch run
+       of it is made.
    * - E4
      - k is about 14 counts/pF at ff, 125 C, 1.08 V and the rail leaks
        6.49 nA at fast.
@@ -500,8 +510,15 @@ are listed below.
    * - Q1
      - At an exact tie the mutex never resolves within the high phase.
      - serious
-     - ARBITER_Q1
-     - ARBITER_ROWS
+     - An undecided race fires no strobe and keeps the previous result.
+       Setup and agreement are judged outside a stated tie band of 2 mV,
+       and undecided races are counted in their own figure.
+     - Rows ``capture_setup`` (1 ns or more), ``arbiter_decisions`` (the
+       capture against the mutex outside the tie band) and
+       ``capture_margin`` at every corner; ``undecided_races`` is printed.
+       The arbiter bench runs the schematic arbiter with the extracted
+       wiring entered by hand, not the extracted core, and no mismatch run
+       of it is made.
    * - Q2
      - A window after the rising edge alone misses the falling launch and
        the capture.

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import conversion, design, reading, trim
@@ -23,10 +24,25 @@ def main():
     vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
     common = design.COMMON_PF + design.PAD_PF
 
-    def at_trim(code):
+    def trim_conversion(code):
         text = conversion.deck(header, netlist, reading.REFERENCE_PF, code, design.TRIM_TEMP, design.TRIM_VDD,
                                design.PAD_PF, "Filtamp trim conversion")
-        result = conversion.run(folder / f"trim_code{code}", text)
+        return conversion.run(folder / f"trim_code{code}", text)
+
+    def read_conversion(cext):
+        text = conversion.deck(header, netlist, cext, code, temp, vdd, design.PAD_PF, "Filtamp accuracy conversion")
+        return conversion.run(folder / f"read_{cext:.1f}p", text)
+
+    # The first code and both neighbours run side by side, since the search
+    # nearly always ends among them; a slow corner would otherwise take six
+    # conversions end to end.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        first = {code: pool.submit(trim_conversion, code) for code in (2, 3, 4)}
+        done = {code: job.result() for code, job in first.items()}
+
+    def at_trim(code):
+        result = done.get(code) or trim_conversion(code)
+        done[code] = result
         print(f"trim code {code}: N_ext {result.count_ext}, N_int {result.count_int}", flush=True)
         return result.count_ext, result.count_int
 
@@ -41,9 +57,9 @@ def main():
         separation = trim.separation(code, history)
     print(f"trim_separation = {separation}", flush=True)
 
-    for cext in POINTS_PF:
-        text = conversion.deck(header, netlist, cext, code, temp, vdd, design.PAD_PF, "Filtamp accuracy conversion")
-        result = conversion.run(folder / f"read_{cext:.1f}p", text)
+    with ThreadPoolExecutor(max_workers=len(POINTS_PF)) as pool:
+        results = list(pool.map(read_conversion, POINTS_PF))
+    for cext, result in zip(POINTS_PF, results):
         value = reading.reading_pf(result.count_ext, result.count_int, code, offset, common)
         error = (value - cext) * 1000
         print(f"read {cext:.1f} pF: N_ext {result.count_ext}, N_int {result.count_int}, reading {value:.4f} pF")
