@@ -13,6 +13,8 @@ import klayout.db as db
 # being the source and drain strips. MIM rows list (name, top, bottom, w, l).
 # Dummies carry every terminal on the row's body net, which LVS drops as a
 # shorted device.
+# A "tap" entry puts a well tap inside a row that would otherwise run past
+# the 20 um latch-up distance from its end taps.
 
 # The chain is drawn stage by stage, each inverter a PMOS pair over an NMOS
 # pair on shared gates. Dummies close both rows.
@@ -57,7 +59,9 @@ LAUNCH = dict(
 
 REFGATE = dict(
     body="avdd",
-    pmos=[("XMrgp", "vlow", "vss", "vr", 2.4, 0.5)],
+    pmos=[("XMrgp2", "vlow", "vss", "ref_mid", 3.2, 0.25),
+          ("XMrgp1", "ref_mid", "vss", "vr", 1.6, 0.25),
+          ("XMrgm", "ref_mid", "avdd", "avdd", 0.15, 2.0)],
     nmos=[("XMrgn", "vlow", "avdd", "vr", 0.3, 0.13)],
     mims=[("XCrc", "vr", "vss", 3.8, 3.8)],
     left=["vr", "vlow", "avdd", "vss"],
@@ -143,10 +147,15 @@ PIN_GATES = dict(
           ("XMPPEG", "dp", "park_ext_b", "vlow", 0.15, 4.0),
           ("XMPPE", "park_ext_b", "park_ext", "avdd", 0.15, 0.13),
           ("XMPE", "avdd", "sel_ext", "sel_ext_b", 0.15, 0.13),
-          ("XMPEG", "dp", "sel_ext_b", "vs", 2.4, 0.5),
+          ("XMPEM", "ext_mid", "sel_ext", "avdd", 0.15, 2.0),
+          ("XMPEG2", "dp", "sel_ext_b", "ext_mid", 3.2, 0.25),
+          ("XMPEG1", "ext_mid", "sel_ext_b", "vs", 1.6, 0.25),
           ("XMPC", "chg_b", "chg", "avdd", 0.15, 0.13),
+          "tap",
           ("XMPCG", "avdd", "chg_b", "vs", 0.5, 1.0),
-          ("XMPIG", "vs", "sel_int_b", "ci", 2.4, 0.5),
+          ("XMPIG1", "vs", "sel_int_b", "int_mid", 1.6, 0.25),
+          ("XMPIG2", "int_mid", "sel_int_b", "ci", 3.2, 0.25),
+          ("XMPIM", "avdd", "sel_int", "int_mid", 0.15, 2.0),
           ("XMPI", "sel_int_b", "sel_int", "avdd", 0.15, 0.13),
           ("XMPPI", "avdd", "park_int", "park_int_b", 0.15, 0.13),
           ("XMPPIG", "vlow", "park_int_b", "ci", 0.15, 4.0),
@@ -270,7 +279,7 @@ def place_row(entries, kind, width, spread):
     tap = ("ptap1", 0.78) if kind == "nmos" else ("ntap1", 1.0)
     items.append(("tap", None))
     for entry in entries:
-        items.append(("mos", entry))
+        items.append(("tap", None) if entry == "tap" else ("mos", entry))
     items.append(("tap", None))
     sizes = []
     for item_kind, entry in items:
@@ -279,7 +288,8 @@ def place_row(entries, kind, width, spread):
         else:
             geometry = mos_geometry(kind, entry[4], entry[5])
             sizes.append(geometry["active"].width())
-    gaps = [TAP_GAP] + [DEVICE_GAP] * (len(items) - 3) + [TAP_GAP]
+    gaps = [TAP_GAP if "tap" in (items[index][0], items[index + 1][0]) else DEVICE_GAP
+            for index in range(len(items) - 1)]
     natural = sum(sizes) + sum(gaps)
     extra = max(0.0, width - natural) / len(gaps) if spread else 0.0
     placed, x = [], 0.0 if spread else max(0.0, width - natural) / 2
@@ -454,9 +464,6 @@ def build_block(name, spec, port_side):
 
     # devices
     for kind, row, row_y in (("nmos", nmos_row, nmos_y), ("pmos", pmos_row, pmos_y)):
-        first = [x for k, e, x in row if k == "mos"][0]
-        last_item = [(x, e) for k, e, x in row if k == "mos"][-1]
-        last = last_item[0] + mos_geometry(kind, last_item[1][4], last_item[1][5])["active"].width()
         for item_kind, entry, x in row:
             if item_kind == "tap":
                 size = 0.78 if kind == "nmos" else 1.0
@@ -493,7 +500,17 @@ def build_block(name, spec, port_side):
         if kind == "pmos":
             height = row_height(row, "pmos")
             box(cell, "nwell", -0.31 - 0.24, row_y - 0.31 - 0.62, width + 0.55, row_y + height + 0.31)
-            box(cell, "psd", first - 0.3, row_y - 0.3, last + 0.3, row_y + height + 0.3)
+            # one select box for each run of devices between taps
+            runs, run = [], []
+            for item_kind, entry, x in row:
+                if item_kind == "tap":
+                    if run:
+                        runs.append(run)
+                    run = []
+                else:
+                    run.append((x, x + mos_geometry(kind, entry[4], entry[5])["active"].width()))
+            for run in runs:
+                box(cell, "psd", run[0][0] - 0.3, row_y - 0.3, run[-1][1] + 0.3, row_y + height + 0.3)
 
     # stubs from terminals to tracks
     for terminal in terminals:

@@ -28,14 +28,20 @@ XMNCG avdd chg   vs   vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.
 * ---------------------------------------------------------------------------
 * Ext and int gates
 * ---------------------------------------------------------------------------
-* The PMOS width trades on-resistance at slow (0.75 V) against leakage at
-* fast (off, Vsg = 0 with vs at avdd, plus gate tunnelling while on). The
-* product is about 22 kOhm x nA at any length, so 5 kOhm and 4 nA cannot both
-* be met. The width is set by the leakage, and the on-resistance is missed.
-XMPEG dp sel_ext_b vs avdd sg13_lv_pmos w=2.4u l=0.5u  ad=0.82p  as=0.82p  pd=5.48u ps=5.48u  $ 7.4 kOhm at slow, 2.8 nA off at fast
-XMNEG dp sel_ext   vs vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ conducts below about 0.5 V only
-XMPIG ci sel_int_b vs avdd sg13_lv_pmos w=2.4u l=0.5u  ad=0.82p  as=0.82p  pd=5.48u ps=5.48u  $ copy of XMPEG
-XMNIG ci sel_int   vs vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of XMNEG
+* Each PMOS path is a T: two devices in series, and a park PMOS that holds
+* the middle at avdd while the gate is off. The off gate then leaks from avdd
+* into the rail as it falls, never out of it, where a single 2.4/0.5 um PMOS
+* drew 2.8 nA from the rail at ff, 125 C with Vsg = 0 at the top of a count.
+* The inward current is common to both counts and raises k at the hot end.
+* The rail-side device is the narrower one, since it alone sets that current.
+XMPEG1 ext_mid sel_ext_b vs      avdd sg13_lv_pmos w=1.6u  l=0.25u ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ rail side, about 3.8 nA into vs at 0.75 V, fast
+XMPEG2 dp      sel_ext_b ext_mid avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u  $ pin side, 10.3 kOhm for the pair at slow
+XMPEM  ext_mid sel_ext   avdd    avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, since it leaks into the rail while its gate is on
+XMNEG  dp      sel_ext   vs      vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ conducts below about 0.5 V only
+XMPIG1 int_mid sel_int_b vs      avdd sg13_lv_pmos w=1.6u  l=0.25u ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ copy of XMPEG1
+XMPIG2 ci      sel_int_b int_mid avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u  $ copy of XMPEG2
+XMPIM  int_mid sel_int   avdd    avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPEM
+XMNIG  ci      sel_int   vs      vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of XMNEG
 
 * ---------------------------------------------------------------------------
 * Parks
