@@ -19,8 +19,7 @@ import klayout.db as db
 # The chain is drawn stage by stage, each inverter a PMOS pair over an NMOS
 # pair on shared gates. Dummies close both rows.
 CHAIN = dict(
-    pmos=(0.15, 0.35),     # XP1k, XP4k and the end dummies
-    pmos_inner=(0.15, 0.45),  # XP2k and XP3k
+    pmos=(0.15, 0.35),     # XPk1, XPk2 and the end dummies
     nmos=(0.3, 0.13),      # XNk1, XNk2 and the end dummies
 )
 
@@ -632,11 +631,7 @@ def build_chain(name):
     top = vsup_y + 1.2
     bottom = vss_y - 0.9
 
-    inner_width = mos_geometry("pmos", *CHAIN["pmos_inner"])["active"].width()
-    stage_pitch = 2 * (max(p_width, inner_width) + 0.25)
-    stage_sizes = [CHAIN["pmos_inner"] if k in (1, 2) else CHAIN["pmos"] for k in range(4)]
-    stage_gates = [mos_geometry("pmos", *size)["poly"].center().x - mos_geometry("pmos", *size)["active"].left
-                   for size in stage_sizes]
+    stage_pitch = 2 * (p_width + 0.25)
     origin = 2.6
     stages = [origin + k * stage_pitch for k in range(4)]
     dummy_right = stages[3] + stage_pitch
@@ -656,12 +651,8 @@ def build_chain(name):
         cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(tap_x, vsup_y - 0.5)))
     box(cell, "nwell", left_end - 0.31, p_y - 0.31, right_end + 0.31, vsup_y + 0.5 + 0.31)
 
-    # one select box over the PMOS row, since stages of two lengths leave
-    # notches between the devices' own
-    box(cell, "psd", stages[0] - p_width - 0.55, p_y - 0.3, dummy_right + p_width + 0.3, p_y + p_height + 0.3)
-
     # end dummies, gates and both strips on their own rail
-    for x in (stages[0] - p_width - 0.25, dummy_right):
+    for x in (stages[0] - 1.34, dummy_right):
         for kind, size, row_y, rail_y, height in (("pmos", CHAIN["pmos"], p_y, vsup_y, p_height),
                                                   ("nmos", CHAIN["nmos"], n_y, vss_y, n_height)):
             offset = 0.0 if kind == "pmos" else p_gate - n_gate
@@ -677,12 +668,10 @@ def build_chain(name):
     for k, x in enumerate(stages):
 
         # inverter: outer pair on the rails, inner pair on the output
-        size, gate_x = stage_sizes[k], stage_gates[k]
-        width = mos_geometry("pmos", *size)["active"].width()
-        p2 = place_mos(cell, "pmos", size, x, p_y)
-        p1 = place_mos(cell, "pmos", size, x + width + 0.25, p_y)
-        n2 = place_mos(cell, "nmos", CHAIN["nmos"], x + gate_x - n_gate, n_y)
-        n1 = place_mos(cell, "nmos", CHAIN["nmos"], x + width + 0.25 + gate_x - n_gate, n_y)
+        p2 = place_mos(cell, "pmos", CHAIN["pmos"], x, p_y)
+        p1 = place_mos(cell, "pmos", CHAIN["pmos"], x + p_width + 0.25, p_y)
+        n2 = place_mos(cell, "nmos", CHAIN["nmos"], x + p_gate - n_gate, n_y)
+        n1 = place_mos(cell, "nmos", CHAIN["nmos"], x + p_width + 0.25 + p_gate - n_gate, n_y)
         box(cell, "metal1", p2["left"] - 0.08, p_y + p_height / 2, p2["left"] + 0.08, vsup_y)
         box(cell, "metal1", n2["left"] - 0.08, vss_y, n2["left"] + 0.08, n_y + n_height / 2)
         box(cell, "metal1", p2["right"] - 0.08, p_y + 0.02, p1["left"] + 0.08, p_y + p_height - 0.02)
@@ -707,7 +696,7 @@ def build_chain(name):
             square(cell, "via1", strip, row_y + height / 2, VIA)
         box(cell, "metal2", n1["right"] - 0.1, n_y + n_height / 2 - 0.145, p1["right"] + 0.1, p_y + p_height / 2 + 0.145)
         if k < 3:
-            next_gate = stages[k + 1] + stage_gates[k + 1]
+            next_gate = stages[k + 1] + p_gate
             box(cell, "metal2", n1["right"] - 0.1, bar_y - 0.1, next_gate + 0.145, bar_y + 0.1)
             square(cell, "via1", next_gate, bar_y, VIA)
         else:

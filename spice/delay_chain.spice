@@ -22,8 +22,8 @@ XN12 m1   in   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p p
 * Stage 2
 * ---------------------------------------------------------------------------
 
-XP21 n2   n1   p2   vsup sg13_lv_pmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XP22 p2   n1   vsup vsup sg13_lv_pmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP21 n2   n1   p2   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP22 p2   n1   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XN21 n2   n1   m2   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN22 m2   n1   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
@@ -31,8 +31,8 @@ XN22 m2   n1   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p p
 * Stage 3
 * ---------------------------------------------------------------------------
 
-XP31 n3   n2   p3   vsup sg13_lv_pmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XP32 p3   n2   vsup vsup sg13_lv_pmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP31 n3   n2   p3   vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP32 p3   n2   vsup vsup sg13_lv_pmos w=0.15u l=0.35u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XN31 n3   n2   m3   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN32 m3   n2   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
