@@ -214,6 +214,99 @@ off ``vlow`` and 1 fF off ``launch_b`` each cycle. The current is then
 limit. The launch nets (about 50 fF from ``avdd`` each cycle) and the
 arbiter's clocked nets are the largest parts that are left.
 
+1.16 Off pin gate leaking out of the rail
+-----------------------------------------
+
+The off int gate PMOS (2.4/0.5 um) drew 2.8 nA from the rail at ff, 125 C
+with Vsg = 0 at the top of the external count, and the rail leaked 6.49 nA
+at fast against the 5 nA row (section 1.10). Its leakage falls tenfold in
+the first 50 mV of a count, but the chain bench takes the charge per cycle
+as linear between the supply and V_low, so it charged the whole count with
+it. Each PMOS path of the ext and int gates and of the reference copy is
+now a T: a 2.0/0.25 um device on the rail side, a 3.2/0.25 um device on the
+pin side, and a 0.15/2 um park that holds the middle at avdd while the gate
+is off and lets go in power-down. The off gate then passes current from
+avdd into the rail as the rail falls, which is common to both counts and
+raises k at the hot end. The table below gives the figures on the extracted
+core.
+
+===============================  ===========  ===========  ==================================================================
+Figure                           Single PMOS  T            Command
+===============================  ===========  ===========  ==================================================================
+rail_leakage, fast, worst        6.49 nA      3.94 nA      ``signoff sim signoff/filtamp.toml leakage --corner fast``
+one_count_leakage, fast, worst   0.003 nA     0.031 nA     the same
+Rail current at 0.75 V, fast     out of rail  3.66 nA in   the same, ``rail_high=0``
+k, ff, 125 C, 1.08 V             14.93        16.55        ``signoff sim signoff/filtamp.toml chain --corner fast --at vdd=1.08``
+On-resistance, slow              7.34 kOhm    9.01 kOhm    ``signoff sim signoff/filtamp.toml pingates --corner slow``
+Standby current, fast, 125 C     90.3 nA      90.7 nA      ``signoff sim signoff/filtamp.toml standby --corner fast --at temp=125``
+===============================  ===========  ===========  ==================================================================
+
+The on-resistance budget of 5 kOhm at 0.75 V and slow is missed further, by
+9.0 kOhm. The rail-side device alone sets the current into the rail, and a
+wider one trades on-resistance against that current at the bottom of a
+count, which the rail_leakage row also judges with the rail at 0.75 V. With
+the park tied to avdd in power-down the standby current at fast and 125 C
+rose to 99.9 nA, because the clamp holds the rail at 0 V there, so the park
+now has a second 0.15/0.5 um device gated by ``pd``.
+
+1.17 Launch wiring and the supply current
+-----------------------------------------
+
+The launch nets were 47 fF of drawn wiring switched from avdd each cycle
+(``launch_s`` 17.3 fF, ``launch_r`` 13.2 fF, ``launch_b`` 16.8 fF), about
+94 nA of the 116 nA that one core draws from avdd while it counts at typ,
+and the two chain inputs were loaded unequally. Each chain now has its own
+driver and gated double-range launch at its input, in a small block drawn
+once and placed mirrored for the reference side, and the double-range
+chains face their drivers. Only ``launch_b`` crosses the core, on the
+reserved track that ``launch_s`` and ``launch_r`` shared. The extracted
+loads are listed below (``build/signoff/filtamp_core/netlists/filtamp_core.spice``
+after ``signoff run signoff/filtamp_core.toml --only drc,lvs,pex``).
+
+===========  ========  ========
+Net          Before    After
+===========  ========  ========
+launch_s     17.28 fF  7.36 fF
+launch_r     13.24 fF  7.42 fF
+launch_b     16.83 fF  17.90 fF
+out_s        7.30 fF   7.36 fF
+out_r        8.16 fF   8.24 fF
+vs           39.06 fF  38.70 fF
+vr           19.43 fF  21.00 fF
+===========  ========  ========
+
+The mean supply current of a 5.0 pF conversion fell from 0.2468 to
+0.2280 uA at typ (``signoff sim signoff/filtamp.toml top --corner typ --at
+vdd=1.2 --at temp=27``), against the aim of 0.2 uA. One core draws
+about 184 nA from ``vlow`` while it counts at typ, of which the reference
+chain takes about 28 nA, so the arbiter is now the largest part. The sense
+rail ``vs`` is still twice ``vr``, because it runs from the pin gates to
+the sense chain and the headers. It does not switch, and a change of the
+pin gates' port order only moved its coupling from ``ci`` to ``vlow``.
+
+The sharper launch edge and the shorter ``launch_s`` also lowered the
+switched capacitance by about 1.3 fF at every corner, which raised k by
+about 6 %. k at ff, 125 C, 1.08 V is then 17.83 counts/pF, but k at tt,
+-40 C, 1.32 V is 29.04, over the 28.8 of the plan (section 1.18).
+
+1.18 Switched capacitance from cold to hot
+------------------------------------------
+
+C_sw still rises with temperature and with process: 20.75 fF at tt, -40 C
+against 21.87 fF at tt, 125 C (1.08 V), and 20.10 fF at slow against
+22.56 fF at ff, 125 C, 1.08 V, on the extracted core. Most of the rise is
+gate charge of the chain's own devices, which grows as the thresholds fall.
+A bare chain with fixed loads in place of wiring showed 2.2 fF of rise from
+ss, -40 C to ff, 125 C with or without the loads, so only a larger share of
+fixed load can flatten it. Longer inner PMOS (0.38 to 0.45 um in stages 2
+and 3) added about 0.5 fF and brought k at tt, -40 C, 1.32 V to 28.07 to
+28.76 counts/pF, but with any of them the leakage deck at typ lost its
+first operating point (dynamic gmin stepping failed), settled the arbiter
+capture and level shifter in other states, and read 0.1008 nA of one-count
+leakage at code 15 where the same netlist without its wiring capacitors
+reads 0.0768 nA. The chain is back at 0.35 um in every stage. A fixed,
+temperature-flat load of about 0.5 fF per chain is the next step.
+
 2. Simulation
 =============
 

@@ -53,11 +53,11 @@ Xsense_dbl launch_sd out_sd vs_dbl vss delay_chain
 Xref_dbl   launch_rd out_rd vr_dbl vss delay_chain
 
 * reference rail behind a copy of the ext gate, always on
-XMrgp1 ref_mid vss  vr      avdd sg13_lv_pmos w=2.0u  l=0.25u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u $ copy of XMPEG1
-XMrgp2 vlow    vss  ref_mid avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u $ copy of XMPEG2
+XMrgp1 ref_mid  vss  vr       avdd sg13_lv_pmos w=2.0u  l=0.25u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u $ copy of XMPEG1
+XMrgp2 vlow     vss  ref_mid  avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u $ copy of XMPEG2
 XMrgm  ref_mid  avdd ref_park avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u $ copy of the off park XMPEM
 XMrgq  ref_park vss  avdd     avdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u $ copy of XMPEP
-XMrgn  vlow    avdd vr      vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of XMNEG
+XMrgn  vlow     avdd vr       vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of XMNEG
 XCrc  vr   vss  cap_cmim w=3.8u l=3.8u $ 22 fF, the pin gates' share of C_c
 
 * arbiter and pin gates

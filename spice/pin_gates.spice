@@ -36,16 +36,16 @@ XMNCG avdd chg   vs   vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.
 * The rail-side device is the narrower one, since it alone sets that current.
 * In power-down the park lets go, because the clamp holds vs at 0 V and a
 * parked middle then leaked about 5 nA per gate into it at 125 C.
-XMPEG1 ext_mid sel_ext_b vs      avdd sg13_lv_pmos w=2.0u  l=0.25u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ rail side, sized for k at ff, 125 C, 1.08 V
-XMPEG2 dp      sel_ext_b ext_mid avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u  $ pin side, 9 kOhm for the pair at slow
-XMPEM  ext_mid  sel_ext ext_park avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, since it leaks into the rail while its gate is on
-XMPEP  ext_park pd      avdd     avdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ releases the middle in power-down
-XMNEG  dp      sel_ext   vs      vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ conducts below about 0.5 V only
-XMPIG1 int_mid sel_int_b vs      avdd sg13_lv_pmos w=2.0u  l=0.25u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ copy of XMPEG1
-XMPIG2 ci      sel_int_b int_mid avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u  $ copy of XMPEG2
-XMPIM  int_mid  sel_int int_park avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPEM
-XMPIP  int_park pd      avdd     avdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPEP
-XMNIG  ci      sel_int   vs      vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of XMNEG
+XMPEG1 ext_mid  sel_ext_b vs       avdd sg13_lv_pmos w=2.0u  l=0.25u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ rail side, sized for k at ff, 125 C, 1.08 V
+XMPEG2 dp       sel_ext_b ext_mid  avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u  $ pin side, 9 kOhm for the pair at slow
+XMPEM  ext_mid  sel_ext   ext_park avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, since it leaks into the rail while its gate is on
+XMPEP  ext_park pd        avdd     avdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ releases the middle in power-down
+XMNEG  dp       sel_ext   vs       vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ conducts below about 0.5 V only
+XMPIG1 int_mid  sel_int_b vs       avdd sg13_lv_pmos w=2.0u  l=0.25u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ copy of XMPEG1
+XMPIG2 ci       sel_int_b int_mid  avdd sg13_lv_pmos w=3.2u  l=0.25u ad=1.088p as=1.088p pd=7.08u ps=7.08u  $ copy of XMPEG2
+XMPIM  int_mid  sel_int   int_park avdd sg13_lv_pmos w=0.15u l=2u    ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPEM
+XMPIP  int_park pd        avdd     avdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ copy of XMPEP
+XMNIG  ci       sel_int   vs       vss  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ copy of XMNEG
 
 * ---------------------------------------------------------------------------
 * Parks
