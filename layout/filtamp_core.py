@@ -23,43 +23,38 @@ CHAIN = dict(
     nmos=(0.3, 0.13),      # XNk1, XNk2 and the end dummies
 )
 
-# The launch NAND, dbl_b and the headers and clamps of the double-range pair
-# sit in the middle, sense side on the left.
+# The launch drivers sit in the middle, the gated launches, headers and
+# clamps of the double-range pair outside them, sense side on the left.
 LAUNCH = dict(
     body="avdd",
     pmos=[("XMhs1", "vs", "dbl_b", "hs_mid", 0.15, 2.0),
           ("XMhs2", "hs_mid", "dbl_b", "vs_dbl", 0.15, 2.0),
+          ("XMgsp2", "launch_sd", "dbl_b", "gate_s", 0.30, 0.13),
+          ("XMgsp1", "gate_s", "launch_b", "avdd", 0.30, 0.13),
+          ("XMlsp", "avdd", "launch_b", "launch_s", 0.60, 0.13),
           ("XMlnp1", "launch_b", "clk", "avdd", 0.30, 0.13),
           ("XMlnp2", "avdd", "run", "launch_b", 0.30, 0.13),
           ("XMdbp", "dbl_b", "dbl", "avdd", 0.30, 0.13),
+          ("XMlrp", "launch_r", "launch_b", "avdd", 0.60, 0.13),
+          ("XMgrp1", "avdd", "launch_b", "gate_r", 0.30, 0.13),
+          ("XMgrp2", "gate_r", "dbl_b", "launch_rd", 0.30, 0.13),
           ("XMhr2", "vr_dbl", "dbl_b", "hr_mid", 0.15, 2.0),
           ("XMhr1", "hr_mid", "dbl_b", "vr", 0.15, 2.0)],
     nmos=[("XMcs", "vs_dbl", "dbl_b", "vss", 0.30, 0.13),
+          ("XMgsn2", "vss", "dbl_b", "launch_sd", 0.15, 0.13),
+          ("XMgsn1", "launch_sd", "launch_b", "vss", 0.15, 0.13),
+          ("XMlsn", "vss", "launch_b", "launch_s", 0.30, 0.13),
           ("XMlnn1", "launch_b", "clk", "nand_mid", 0.30, 0.13),
           ("XMlnn2", "nand_mid", "run", "vss", 0.30, 0.13),
           ("XMdbn", "dbl_b", "dbl", "vss", 0.30, 0.13),
+          ("XMlrn", "launch_r", "launch_b", "vss", 0.30, 0.13),
+          ("XMgrn1", "vss", "launch_b", "launch_rd", 0.15, 0.13),
+          ("XMgrn2", "launch_rd", "dbl_b", "vss", 0.15, 0.13),
           ("XMcr", "vss", "dbl_b", "vr_dbl", 0.30, 0.13)],
     mims=[],
-    left=["vs_dbl", "vs", "vss", "clk"],
-    right=["run", "avdd", "vr", "vr_dbl"],
-    inner=["launch_b", "dbl", "dbl_b"],
-)
-
-# Each chain has its own launch driver and gated launch at its input, so
-# only launch_b runs the width of the core. Drawn for the sense side and
-# placed mirrored, with its nets renamed, for the reference side.
-DRIVE = dict(
-    body="avdd",
-    pmos=[("XMgsp2", "launch_sd", "dbl_b", "gate_s", 0.30, 0.13),
-          ("XMgsp1", "gate_s", "launch_b", "avdd", 0.30, 0.13),
-          ("XMlsp", "avdd", "launch_b", "launch_s", 0.60, 0.13)],
-    nmos=[("XMgsn2", "vss", "dbl_b", "launch_sd", 0.15, 0.13),
-          ("XMgsn1", "launch_sd", "launch_b", "vss", 0.15, 0.13),
-          ("XMlsn", "vss", "launch_b", "launch_s", 0.30, 0.13)],
-    mims=[],
-    left=["launch_sd", "dbl_b", "vss"],
-    right=["avdd", "launch_s"],
-    inner=["launch_b"],
+    left=["vs_dbl", "launch_sd", "vs", "launch_s", "vss", "clk"],
+    right=["run", "avdd", "launch_r", "vr", "launch_rd", "vr_dbl"],
+    inner=["launch_b", "dbl"],
 )
 
 REFGATE = dict(
@@ -718,22 +713,19 @@ def build_chain(name):
 # ---------------------------------------------------------------------------
 # Top cell
 # ---------------------------------------------------------------------------
-# Row 1 holds the double-range sense chain, the sense driver, the sense
-# chain and the launch block, then the reference side mirrored about it.
-# The double-range chains face their drivers, so every chain input is next
-# to its driver. Row 2 holds the pin gates, the arbiter under the launch
-# block and the reference gate. The top channel between them
+# Row 1 holds the double-range sense chain, the sense chain, the launch
+# drivers, and both reference chains mirrored about them. Row 2 holds the pin gates, the arbiter over the
+# launch drivers and the reference gate. The top channel between them
 # carries one metal 3 track per net. Row 2 ports cross it on metal 2, so they
 # never meet the metal 4 risers of row 1.
 
 PORTS = "avdd vlow vss dp ci clk run chg sel_ext sel_int park_ext park_int pd dbl clr lost".split()
-PAIRS = [("out_s", "out_r"), ("launch_b", "launch_b"), ("vs", "vr")]
+PAIRS = [("out_s", "out_r"), ("launch_s", "launch_r"), ("vs", "vr")]
 
 top = layout.create_cell("filtamp_core")
 chain, chain_ports, chain_box = build_chain("delay_chain")
 arbiter, arbiter_ports, arbiter_box = build_block("arbiter", ARBITER, "bottom")
 launch, launch_ports, launch_box = build_block("launch", LAUNCH, "top")
-drive, drive_ports, drive_box = build_block("drive", DRIVE, "top")
 pins, pin_ports, pin_box = build_block("pin_gates", PIN_GATES, "bottom")
 refgate, refgate_ports, refgate_box = build_block("ref_gate", REFGATE, "bottom")
 
@@ -742,7 +734,6 @@ reference_nets = {"in": "launch_r", "out": "out_r", "vsup": "vr", "vss": "vss"}
 sense_dbl_nets = {"in": "launch_sd", "out": "out_sd", "vsup": "vs_dbl", "vss": "vss"}
 reference_dbl_nets = {"in": "launch_rd", "out": "out_rd", "vsup": "vr_dbl", "vss": "vss"}
 arbiter_nets = {"s": "out_s", "r": "out_r"}
-reference_drive_nets = {"launch_s": "launch_r", "launch_sd": "launch_rd"}
 
 row1_ends, row2_ends = [], []
 
@@ -759,24 +750,19 @@ def place(cell_obj, ports, bounds, x, y, mirror, rename, ends):
 
 
 # row 1 tops are aligned, so every port riser ends at the channel
-row1_top = max(chain_box[3], launch_box[3], drive_box[3])
+row1_top = max(chain_box[3], launch_box[3])
 chain_y = row1_top - chain_box[3]
-drive_y = row1_top - drive_box[3]
-sense_dbl_x = chain_box[2]
-sense_dbl_span = place(chain, chain_ports, chain_box, sense_dbl_x, chain_y, True, sense_dbl_nets, row1_ends)
-drive_s_x = sense_dbl_span[1] + CELL_GAP - drive_box[0]
-drive_s_span = place(drive, drive_ports, drive_box, drive_s_x, drive_y, False, {}, row1_ends)
-sense_x = drive_s_span[1] + CELL_GAP - chain_box[0]
+sense_dbl_x = -chain_box[0]
+sense_dbl_span = place(chain, chain_ports, chain_box, sense_dbl_x, chain_y, False, sense_dbl_nets, row1_ends)
+sense_x = sense_dbl_span[1] + CELL_GAP - chain_box[0]
 sense_span = place(chain, chain_ports, chain_box, sense_x, chain_y, False, sense_nets, row1_ends)
 launch_x = sense_span[1] + CELL_GAP - launch_box[0]
 launch_span = place(launch, launch_ports, launch_box, launch_x, row1_top - launch_box[3], False, {}, row1_ends)
 middle = (launch_span[0] + launch_span[1]) / 2
 ref_x = launch_span[1] + CELL_GAP + chain_box[2]
 ref_span = place(chain, chain_ports, chain_box, ref_x, chain_y, True, reference_nets, row1_ends)
-drive_r_x = ref_span[1] + CELL_GAP + drive_box[2]
-drive_r_span = place(drive, drive_ports, drive_box, drive_r_x, drive_y, True, reference_drive_nets, row1_ends)
-ref_dbl_x = drive_r_span[1] + CELL_GAP - chain_box[0]
-place(chain, chain_ports, chain_box, ref_dbl_x, chain_y, False, reference_dbl_nets, row1_ends)
+ref_dbl_x = ref_span[1] + CELL_GAP + chain_box[2]
+place(chain, chain_ports, chain_box, ref_dbl_x, chain_y, True, reference_dbl_nets, row1_ends)
 
 # top channel
 channel_base = row1_top + 0.8
