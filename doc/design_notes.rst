@@ -236,7 +236,7 @@ Figure                           Single PMOS  T            Command
 rail_leakage, fast, worst        6.49 nA      3.94 nA      ``signoff sim signoff/filtamp.toml leakage --corner fast``
 one_count_leakage, fast, worst   0.003 nA     0.031 nA     the same
 Rail current at 0.75 V, fast     out of rail  3.66 nA in   the same, ``rail_high=0``
-k, ff, 125 C, 1.08 V             14.93        16.55        ``signoff sim signoff/filtamp.toml chain --corner fast --at vdd=1.08``
+k, ff, 125 C, 1.08 V             14.93        16.54        ``signoff sim signoff/filtamp.toml chain --corner fast --at vdd=1.08``
 On-resistance, slow              7.34 kOhm    9.01 kOhm    ``signoff sim signoff/filtamp.toml pingates --corner slow``
 Standby current, fast, 125 C     90.3 nA      90.7 nA      ``signoff sim signoff/filtamp.toml standby --corner fast --at temp=125``
 ===============================  ===========  ===========  ==================================================================
@@ -249,63 +249,70 @@ the park tied to avdd in power-down the standby current at fast and 125 C
 rose to 99.9 nA, because the clamp holds the rail at 0 V there, so the park
 now has a second 0.15/0.5 um device gated by ``pd``.
 
-1.17 Launch wiring and the supply current
------------------------------------------
+Two runs did not complete with the T in place, and neither is mended yet.
+The leakage deck at slow finds no operating point at code 0 with the rail at
+the supply (the other five points run), where the earlier pin gates ran.
+The top deck at tt, -40 C, 1.32 V stopped with "timestep too small" at
+215.8 us during the internal count (``signoff sim signoff/filtamp.toml top
+--corner typ --at vdd=1.32 --at temp=-40``). k at that point is 26.53
+counts/pF on the chain bench, so the conversion time itself should be near
+its earlier 207 us. The mean supply current at typ is 0.2469 uA.
 
-The launch nets were 47 fF of drawn wiring switched from avdd each cycle
-(``launch_s`` 17.3 fF, ``launch_r`` 13.2 fF, ``launch_b`` 16.8 fF), about
+1.17 Launch drivers at the chain inputs
+---------------------------------------
+
+The launch nets carry 47 fF of drawn wiring switched from avdd each cycle
+(``launch_s`` 17.3 fF, ``launch_r`` 13.2 fF, ``launch_b`` 16.9 fF), about
 94 nA of the 116 nA that one core draws from avdd while it counts at typ,
-and the two chain inputs were loaded unequally. Each chain now has its own
-driver and gated double-range launch at its input, in a small block drawn
-once and placed mirrored for the reference side, and the double-range
-chains face their drivers. Only ``launch_b`` crosses the core, on the
-reserved track that ``launch_s`` and ``launch_r`` shared. The extracted
-loads are listed below (``build/signoff/filtamp_core/netlists/filtamp_core.spice``
-after ``signoff run signoff/filtamp_core.toml --only drc,lvs,pex``).
+and the two chain inputs are loaded unequally. A layout with its own
+driver and gated double-range launch at each chain input, with only
+``launch_b`` across the core, gave the extracted loads below
+(``signoff run signoff/filtamp_core.toml --only drc,lvs,pex``).
 
-===========  ========  ========
-Net          Before    After
-===========  ========  ========
+===========  ========  ===========
+Net          Drawn     Drive block
+===========  ========  ===========
 launch_s     17.28 fF  7.36 fF
 launch_r     13.24 fF  7.42 fF
-launch_b     16.83 fF  17.90 fF
-out_s        7.30 fF   7.36 fF
-out_r        8.16 fF   8.24 fF
-vs           39.06 fF  38.70 fF
-vr           19.43 fF  21.00 fF
-===========  ========  ========
+launch_b     16.89 fF  17.90 fF
+===========  ========  ===========
 
-The mean supply current of a 5.0 pF conversion fell from 0.2468 to
-0.2280 uA at typ (``signoff sim signoff/filtamp.toml top --corner typ --at
-vdd=1.2 --at temp=27``), against the aim of 0.2 uA. One core draws
-about 184 nA from ``vlow`` while it counts at typ, of which the reference
-chain takes about 28 nA, so the arbiter is now the largest part. The sense
-rail ``vs`` is still twice ``vr``, because it runs from the pin gates to
-the sense chain and the headers. It does not switch, and a change of the
-pin gates' port order only moved its coupling from ``ci`` to ``vlow``.
+It took the mean supply current of a 5.0 pF conversion at typ from 0.2468
+to 0.2280 uA (``signoff sim signoff/filtamp.toml top --corner typ --at
+vdd=1.2 --at temp=27``). It also lowered the switched capacitance by about
+1.3 fF at every corner, because the shorter ``launch_s`` no longer coupled
+into the rail and the chain's first stage, so k rose by about 6 %: 17.83
+counts/pF at ff, 125 C, 1.08 V, and 29.04 at tt, -40 C, 1.32 V against the
+28.8 of the plan. The 5.0 pF conversion at code 4, typ, -40 C, 1.32 V then
+took 223.2 us against the 220 us of the specification (``signoff sim
+signoff/filtamp.toml top --corner typ --at vdd=1.32 --at temp=-40``), so
+the layout was withdrawn. It can come back with about 1.3 fF of fixed,
+temperature-flat load on each chain, which section 1.18 did not find.
 
-The sharper launch edge and the shorter ``launch_s`` also lowered the
-switched capacitance by about 1.3 fF at every corner, which raised k by
-about 6 %. k at ff, 125 C, 1.08 V is then 17.83 counts/pF, but k at tt,
--40 C, 1.32 V is 29.04, over the 28.8 of the plan (section 1.18).
+While a core counts at typ it draws about 182 nA from ``vlow``, of which
+the reference chain takes about 28 nA, so the arbiter is the largest part
+of the supply current. The sense rail ``vs`` carries 39.7 fF of wiring
+against 21.0 fF on ``vr``, because it runs from the pin gates to the sense
+chain and the headers. It does not switch, and a change of the pin gates'
+port order only moved its coupling from ``ci`` to ``vlow``.
 
 1.18 Switched capacitance from cold to hot
 ------------------------------------------
 
-C_sw still rises with temperature and with process: 20.75 fF at tt, -40 C
-against 21.87 fF at tt, 125 C (1.08 V), and 20.10 fF at slow against
-22.56 fF at ff, 125 C, 1.08 V, on the extracted core. Most of the rise is
-gate charge of the chain's own devices, which grows as the thresholds fall.
-A bare chain with fixed loads in place of wiring showed 2.2 fF of rise from
-ss, -40 C to ff, 125 C with or without the loads, so only a larger share of
-fixed load can flatten it. Longer inner PMOS (0.38 to 0.45 um in stages 2
-and 3) added about 0.5 fF and brought k at tt, -40 C, 1.32 V to 28.07 to
-28.76 counts/pF, but with any of them the leakage deck at typ lost its
-first operating point (dynamic gmin stepping failed), settled the arbiter
-capture and level shifter in other states, and read 0.1008 nA of one-count
-leakage at code 15 where the same netlist without its wiring capacitors
-reads 0.0768 nA. The chain is back at 0.35 um in every stage. A fixed,
-temperature-flat load of about 0.5 fF per chain is the next step.
+C_sw rises with temperature and with process. With the drive blocks of
+section 1.17 it was 20.75 fF at tt, -40 C against 21.87 fF at tt, 125 C
+(1.08 V), and 20.10 fF at slow against 22.56 fF at ff, 125 C, 1.08 V, on
+the extracted core. Most of the rise is gate charge of the chain's own
+devices, which grows as the thresholds fall. A bare chain with fixed loads
+in place of wiring showed 2.2 fF of rise from ss, -40 C to ff, 125 C with
+or without the loads, so only a larger share of fixed load can flatten it.
+Longer inner PMOS (0.38 to 0.45 um in stages 2 and 3) added about 0.5 fF
+and brought k at tt, -40 C, 1.32 V to 28.07 to 28.76 counts/pF, but with
+any of them the leakage deck at typ lost its first operating point (dynamic
+gmin stepping failed), settled the arbiter capture and the level shifter
+in other states, and read 0.1008 nA of one-count leakage at code 15 where
+the same netlist without its wiring capacitors reads 0.0768 nA. The chain
+stays at 0.35 um in every stage.
 
 2. Simulation
 =============

@@ -33,27 +33,30 @@ says otherwise.
 1  ext and int gates as T switches, 1.6/0.25 um rail side            16.35     not run   hot missed
 2  rail-side device 2.0/0.25 um                                      16.55     26.53     met, 0.9 % over the floor
 3  a launch driver at each chain input                               17.83     29.04     cold missed
-4  inner-stage PMOS 0.15/0.45 um                                     17.19     28.07     met, leakage deck broken
-5  inner-stage PMOS 0.15/0.40 um                                     17.52     28.60     met, leakage deck broken
-6  inner-stage PMOS 0.15/0.38 um                                     not run   28.76     met, leakage deck broken
-7  back to 0.15/0.35 um in every stage (kept)                        17.83     29.04     cold missed
+4  as 3, inner-stage PMOS 0.15/0.45 um                               17.19     28.07     met, leakage deck broken
+5  as 3, inner-stage PMOS 0.15/0.40 um                               17.52     28.60     met, leakage deck broken
+6  as 3, inner-stage PMOS 0.15/0.38 um                               not run   28.76     met, leakage deck broken
+7  as 3, 0.15/0.35 um in every stage                                 17.83     29.04     cold missed
+8  as 2 (kept), launch drivers back in the middle block              16.54     26.53     met
 =  ================================================================  ========  ========  =========================
 
 In attempts 4 to 6 the leakage deck at typ, code 15, lost its first
 operating point and read 0.1008 nA of one-count leakage against the 0.1 nA
-row (Filtamp design notes, section 1.18), so they were not kept. The kept
-design meets chain_k at every sign-off corner (20.20 at slow, 23.63 at typ,
-27.27 at fast) and at the hot crossing, and misses 28.8 at the cold
-crossing by 0.8 %.
+row (Filtamp design notes, section 1.18). With attempt 3 the 5.0 pF
+conversion at tt, -40 C, 1.32 V took 223.2 us against 220 us (section
+1.17). The kept design meets chain_k at every sign-off corner (18.49 at
+slow, 21.72 at typ, 25.10 at fast) and at both crossings, with little margin
+at the hot one.
 
-The switched capacitance still rises from cold to hot. The table below
+The switched capacitance still rises from cold to hot, by 4.7 % at tt and
+11.6 % from slow to ff, 125 C, against the aim of no rise. The table below
 gives it for the kept design, from the same bench.
 
 =====================  =========
 Point                  C_sw
 =====================  =========
-slow (ss, -40 C)       20.10 fF
-tt, -40 C, 1.08 V      20.75 fF
-tt, 125 C, 1.08 V      21.87 fF
-ff, 125 C, 1.08 V      22.56 fF
+slow (ss, -40 C)       21.41 fF
+tt, -40 C, 1.08 V      22.13 fF
+tt, 125 C, 1.08 V      23.18 fF
+ff, 125 C, 1.08 V      23.88 fF
 =====================  =========

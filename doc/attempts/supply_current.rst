@@ -19,17 +19,20 @@ the arbiter. Figures are from ``signoff sim signoff/filtamp.toml top
 
 The table below lists the attempts in order.
 
-=  ==============================================================  ==========  ========
+=  ==============================================================  ==========  ===========
 #  Change                                                          Current     Result
-=  ==============================================================  ==========  ========
+=  ==============================================================  ==========  ===========
 1  ext and int gates as T switches (no change to switching)        0.2468 uA   missed
-2  a launch driver at each chain input, only launch_b across       0.2280 uA   missed
-=  ==============================================================  ==========  ========
+2  a launch driver at each chain input, only launch_b across       0.2280 uA   withdrawn
+3  as 1 (kept), with the park released in power-down               0.2469 uA   missed
+=  ==============================================================  ==========  ===========
 
-While a core counts at typ it draws about 92 nA from avdd (launch nets and
-their drivers, 116 nA before attempt 2) and about 184 nA from ``vlow``
-(reference chain about 28 nA, the rest in the arbiter). A conversion counts
-for about 150 of its 191 us. The 0.2 uA aim needs about another 28 nA. The
-launch nets still carry about 33 fF of wiring (about 50 nA over a
-conversion), 17.9 fF of it on ``launch_b``, which crosses the core from one
-driver to the other, and the arbiter's share of ``vlow`` is larger still.
+Attempt 2 lowered the switched capacitance of the chains as well, so the
+5.0 pF conversion at tt, -40 C, 1.32 V took 223.2 us against the 220 us of
+the specification, and it was withdrawn (Filtamp design notes, section
+1.17). While a core counts at typ it draws about 116 nA from avdd, about
+94 nA of it in the wiring of the launch nets, and about 182 nA from
+``vlow``, of which the reference chain takes about 28 nA and the arbiter
+the rest. The 0.2 uA aim needs the drive blocks of attempt 2 with about
+1.3 fF of fixed load on each chain, and a cut in the arbiter's share of
+``vlow``.
