@@ -254,9 +254,10 @@ The leakage deck at slow finds no operating point at code 0 with the rail at
 the supply (the other five points run), where the earlier pin gates ran.
 The top deck at tt, -40 C, 1.32 V stopped with "timestep too small" at
 215.8 us during the internal count (``signoff sim signoff/filtamp.toml top
---corner typ --at vdd=1.32 --at temp=-40``). k at that point is 26.53
-counts/pF on the chain bench, so the conversion time itself should be near
-its earlier 207 us. The mean supply current at typ is 0.2469 uA.
+--corner typ --at vdd=1.32 --at temp=-40``), where the same command on
+the single-PMOS gates runs through, done at 219.3 us and 207.3 us of
+conversion. k at that point is 26.53 counts/pF on the chain bench, so the
+stop is not a longer count. The mean supply current at typ is 0.2469 uA.
 
 1.17 Launch drivers at the chain inputs
 ---------------------------------------
