@@ -53,9 +53,12 @@ Vint rail xint.xanalog.xcore.vs 0
 
 .control
 * At ss, -40 C no operating point was found from scratch, so the solution
-* is followed down a DC sweep of temperature from 60 C to the corner's.
-let temp_step = ($temp - 60) / 10
-dc temp 60 $temp $&temp_step
+* is followed down a DC sweep of temperature to the corner's. The sweep
+* starts at 130 C, since with the pin gates of Filtamp design notes,
+* section 1.17, a start at 60 C or below failed at slow with the rail at the
+* supply; 130 C keeps a span at the fast corner too.
+let temp_step = ($temp - 130) / 10
+dc temp 130 $temp $&temp_step
 let last = length(i(vext)) - 1
 let ext_leak = i(vext)[last]
 let int_leak = i(vint)[last]

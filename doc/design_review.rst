@@ -440,8 +440,16 @@ with saved waveforms. The findings and their cover are listed below.
      - k is about 14 counts/pF at ff, 125 C, 1.08 V and the rail leaks
        6.49 nA at fast.
      - serious
-     - HOTEND_FIX
-     - HOTEND_ROWS
+     - Each PMOS path of the ext and int gates and of the reference copy
+       is a T whose middle is parked at avdd while off, so the off gate
+       feeds the rail instead of draining it (design notes, section 1.17).
+       The rail leaks 3.94 nA at fast, and k at ff, 125 C, 1.08 V is 16.54
+       on the chain bench. C_sw still rises 4.7 % from -40 to 125 C
+       (section 1.19), and the pin-gate on-resistance is 9.0 kOhm at slow
+       against a 5 kOhm budget.
+     - Rows ``rail_leakage`` and ``chain_k``, and
+       ``counts_per_250ff_supply`` at fast with 1.08 V. ``make crossings``
+       was not rerun on the extracted core (pending item ``crossings``).
    * - E5
      - A conversion cost 6.2 to 7.6 CPU-minutes on the extracted core.
      - serious
@@ -472,7 +480,11 @@ with saved waveforms. The findings and their cover are listed below.
      - The chains' extracted loads are unbalanced, the arbiter and offset
        decks run hand-entered loads, and the layout script is long.
      - moderate
-     - HOTEND_BALANCE
+     - Not fixed. A driver at each chain input balanced the launch nets
+       (7.36 and 7.42 fF) but lowered C_sw and took the cold, high-supply
+       conversion past 220 us (design notes, section 1.18). The arbiter
+       deck still runs the schematic arbiter with hand-entered wiring, and
+       the layout script keeps its block builder.
      - Pending item ``layout_script``.
    * - E9
      - Pending reasons quoted hand runs and a wrapper outside the project;
@@ -535,11 +547,14 @@ are listed below.
    * - Q4
      - Padding the reference launch would fail the current row.
      - serious
-     - HOTEND_Q4
+     - Load is taken off, never added: the waiting strobe lowered the
+       current to 0.2387 uA at typ (design notes, section 1.16). The
+       0.2 uA aim is not reached (doc/attempts/supply_current.rst).
      - Row ``supply_current``.
    * - Q5
      - 16.4 counts/pF needs about 1.7 nA of rail leakage at ff, 125 C,
        1.08 V.
      - serious
-     - HOTEND_Q5
+     - The T pin gates of the design notes, section 1.17: 2.91 nA of
+       chain-bench leakage and k of 16.54 at that point.
      - Row ``counts_per_250ff_supply`` at fast, 1.08 V.
