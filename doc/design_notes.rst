@@ -364,15 +364,17 @@ the park tied to avdd in power-down the standby current at fast and 125 C
 rose to 99.9 nA, because the clamp holds the rail at 0 V there, so the park
 now has a second 0.15/0.5 um device gated by ``pd``.
 
-Two runs did not complete with the T in place, and neither is mended yet.
-The leakage deck at slow finds no operating point at code 0 with the rail at
-the supply (the other five points run), where the earlier pin gates ran.
-The top deck at tt, -40 C, 1.32 V stopped with "timestep too small" at
-215.8 us during the internal count (``signoff sim signoff/filtamp.toml top
---corner typ --at vdd=1.32 --at temp=-40``), where the same command on
-the single-PMOS gates runs through, done at 219.3 us and 207.3 us of
-conversion. k at that point is 26.53 counts/pF on the chain bench, so the
-stop is not a longer count. The mean supply current at typ is 0.2469 uA.
+Two runs did not complete with the T in place at first. The leakage deck at
+slow found no operating point at codes 0 and 15 with the rail at the
+supply, where the earlier pin gates ran. Its temperature sweep now starts
+at 130 C in place of 60 C, and every point of every corner runs (worst
+3.94 nA at fast, ``signoff sim signoff/filtamp.toml leakage --corner C``);
+starts of 90 and 125 C gave the same figures to three digits at slow. The
+top deck at tt, -40 C, 1.32 V stopped with "timestep too small" at
+215.8 us during the internal count, in a run without the race windows of
+section 2.19. With the windows it runs through: 159 and 129 counts and
+213.79 us of conversion (``signoff sim signoff/filtamp.toml top --corner
+typ``, with the arbiter of section 1.16).
 
 1.18 Launch drivers at the chain inputs
 ---------------------------------------
