@@ -38,12 +38,21 @@ test: unit seq-read signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, since the core's own runs fit in the
+# idle cores of the macro's last benches. Each log is printed whole at the
+# end, and a failed run fails the target.
 signoff: seq-vvp layout
-	@set -e; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait; status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # block benches at the crossings of the ranges, once, outside CI; the
 # results are kept in doc/crossings.rst

@@ -33,16 +33,8 @@ def main():
         text = conversion.deck(header, netlist, cext, code, temp, vdd, design.PAD_PF, "Filtamp accuracy conversion")
         return conversion.run(folder / f"read_{cext:.1f}p", text)
 
-    # The first code and both neighbours run side by side, since the search
-    # nearly always ends among them; a slow corner would otherwise take six
-    # conversions end to end.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        first = {code: pool.submit(trim_conversion, code) for code in (2, 3, 4)}
-        done = {code: job.result() for code, job in first.items()}
-
     def at_trim(code):
-        result = done.get(code) or trim_conversion(code)
-        done[code] = result
+        result = trim_conversion(code)
         print(f"trim code {code}: N_ext {result.count_ext}, N_int {result.count_int}", flush=True)
         return result.count_ext, result.count_int
 
@@ -57,6 +49,8 @@ def main():
         separation = trim.separation(code, history)
     print(f"trim_separation = {separation}", flush=True)
 
+    # The three readings run side by side, so that a slow corner takes two
+    # trim conversions and one reading end to end, not five.
     with ThreadPoolExecutor(max_workers=len(POINTS_PF)) as pool:
         results = list(pool.map(read_conversion, POINTS_PF))
     for cext, result in zip(POINTS_PF, results):
