@@ -984,3 +984,10 @@ In the core bench at slow with 3.5 pF, the first count (72 races) took
 of 38 ns a cycle and at most 92 ns. That puts a whole conversion at about
 400 s of CPU at typ, four times the 100 s aim, which is missed.
 
+In the clean-clone sign-off run of commit 0db4e68 every point of the top,
+sensitivity, accuracy, cold-start, arbiter and leakage benches ran at every
+corner. Three of the 30 offset samples at typ (7, 8 and 29) still stopped
+with a NaN 8 to 10 ns after a launch, inside the window. The offset deck
+bisects towards the tie, so these are near-tie trials, but which node runs
+away there was not found in this step, and the offset row is open for it.
+

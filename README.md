@@ -24,57 +24,56 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-5c36a1f, whose circuit, benches and reading are those of this commit,
-and, for the core rows, from `signoff run signoff/filtamp_core.toml` run
-by hand in that clone afterwards, which ended SIGNOFF OPEN with DRC, LVS
-and the layout fault passing. Both sign-off tables are kept, as generated
-by `make results`, in [doc/results/filtamp.md](doc/results/filtamp.md) and
-[doc/results/filtamp_core.md](doc/results/filtamp_core.md). That clean-clone run failed after 54 minutes (3200 s for the spec
-check of signoff/filtamp.toml on 8 cores, over the 30-minute aim): its
-spec check ended OPEN, with every miss on the open list, but the planted
-chain_load fault misses at typ and fast and stops at slow, so sign-off
-counts it as not caught, and signoff/filtamp_core.toml was not reached.
-The fault is now on the open list, with a reason that starts with "tool:".
-The clean-clone run was not repeated on this commit. Every macro and core figure comes
-from the extracted drawn core, with the V_low filter, the C_int array and
-the level shifter as schematics. No figure comes from the model, which is
-not built yet. ngspice stops with a NaN from the kit's PSP103 at most
-points of the slow corner (Filtamp design notes, sections 2.15 and 2.16).
-Those rows are open with the figures of hand runs that stand in for the
-stopped points, as signoff/pending lists them. The reading uses C_c
-0.11 pF, fitted to the typical counts of the extracted core.
+0db4e68, whose circuit and benches are those of this commit (later commits
+changed the order in which the accuracy bench and the two configurations
+run, and the records). Every macro and core figure comes from the
+extracted drawn core, with the V_low filter, the C_int array and the level
+shifter as schematics. No figure comes from the model, which is not built
+yet. The reading uses C_c 0.11 pF. Every deck that runs races caps its step
+in race windows (Filtamp design notes, section 2.19), and with them every
+point of the top, sensitivity, accuracy, cold-start, arbiter, chain and
+leakage benches ran at every corner, where the slow corner stopped on a
+NaN before. The rows still open are listed in
+[signoff/pending](signoff/pending).
+
+That clean-clone run took ROW_CI_TIME on 8 cores, over the 30-minute aim
+of the specification, and a typical conversion costs about 395 s of CPU
+(`make convert` at its defaults), against an aim of 100 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.94 pF | typ, code 4 | met |
-| function | 4 to 6 pF | 4.94 to 5.48 pF; slow stops (4.54 pF in a hand run) | typ, fast | open (tool) |
-| counts_per_250ff | 4 or more | 5 counts; slow 3.5 and 5.0 pF stop (5 and 6 in hand runs) | slow, 2.0 pF | open (tool) |
-| counts_per_250ff_supply (project) | 4 or more | 4 counts; slow 5.0 pF stops | typ 2.0 pF and fast 5.0 pF, 1.08 V | open (tool) |
-| error_after_trim | within 250 fF | -61.2 to +75.8 fF at typ and fast, stretch 125 fF met there; slow stops (-8 to +23 fF in hand runs) | fast, 1.32 V, 5.0 pF | open (tool) |
-| conversion_time, 5.0 pF, code 4 | 220 us or less | 179.6 us; slow stops (166.0 us in a hand run) | fast | open (tool) |
-| conversion_time_cold_high (project) | 220 us or less | 207.3 us; slow stops | typ, -40 C, 1.32 V | open (tool) |
-| conversion_time_trimmed (project) | 220 us or less | 194.3 us; slow stops (202.0 us in a hand run) | typ, 1.32 V | open (tool) |
-| cold_start | 1 count or less | 0 counts; slow 3.5 and 5.0 pF stop (0 in hand runs) | every other point | open (tool) |
-| supply_current | 0.25 uA or less | 0.2465 uA | typ | met |
-| standby_current | 500 nA or less | 90.3 nA | fast, 125 C | met, stretch 100 nA met too |
-| rail_leakage (project) | 5 nA or less | 6.49 nA | fast, code 0, rail at 1.32 V | open |
+| function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.935 pF | typ, code 4 | met |
+| function | 4 to 6 pF | 4.520 to 5.504 pF | slow, fast | met |
+| counts_per_250ff | 4 or more | 5 counts | slow, 2.0, 3.5 pF | met |
+| counts_per_250ff_supply (project) | 4 or more | ROW_SUPPLY | ROW_SUPPLY_WHERE | met |
+| error_after_trim | within 250 fF | -57.6 to +43.6 fF, stretch 125 fF met too | fast 1.08 V 3.5 pF, slow 1.08 V 3.5 pF | met |
+| conversion_time, 5.0 pF, code 4 | 220 us or less | 207.9 us | fast | met |
+| conversion_time_cold_high (project) | 220 us or less | ROW_COLD_HIGH | -40 C, 1.32 V | ROW_COLD_HIGH_STATUS |
+| conversion_time_trimmed (project) | 220 us or less | 207.9 us | fast and slow, 1.32 V | met |
+| cold_start | 1 count or less | 1 count | fast, 2.0 pF | met |
+| supply_current | 0.25 uA or less | 0.2387 uA | typ | met |
+| standby_current | 500 nA or less | 86.9 nA | fast, 125 C | met, stretch 100 nA met too |
+| rail_leakage (project) | 5 nA or less | 3.94 nA | fast, code 0, rail at 1.32 V | met |
 | one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ, code 15 | met |
-| capture_margin (project) | 1 ns or more | 290.9 ns; slow stops (288.2 ns in a hand run) | typ | open (tool) |
-| chain_k (project) | 16.4 to 28.8 counts/pF | 18.48 to 22.74 | slow, fast | met |
+| capture_margin (project) | 1 ns or more | 288.4 ns | slow | met |
+| capture_setup (project) | 1 ns or more | 1.74 ns | fast | met |
+| arbiter_decisions, arbiter_half_step (project) | 0 races | 0 races | every corner | met |
+| chain_k (project) | 16.4 to 28.8 counts/pF | 19.99 to 26.90 | slow, fast | met |
 | trim_separation (project) | 6 counts or more | 10 counts | typ | met |
-| offset_sigma (project) | 15 mV or less | 11 of 30 samples stop; 11.4 mV with hand runs of those 11 | typ | open (tool) |
-| cint_group_mismatch (project) | within 20 fF, 3 sigma | -7.2 fF | typ | met |
-| core_counts_per_250ff (extracted core) | 4 or more | 5 counts; slow 2.0 and 5.0 pF stop (5 and 4 in hand runs) | typ 3.5 pF, slow 3.5 pF | open (tool) |
+| offset_sigma (project) | 15 mV or less | 11.95 mV over 27 samples; 3 of 30 stop | typ | open |
+| cint_group_mismatch (project) | within 20 fF, 3 sigma | -7.20 fF | typ | met |
+| core_counts_per_250ff (extracted core) | 4 or more | ROW_CORE | ROW_CORE_WHERE | ROW_CORE_STATUS |
 | model, mismatch, trim_code, logic_bench and flow rows | | not built | | open |
 
-The trim picks code 3 at typ, 4 at fast and 2 at slow. The external count
-against the sensor capacitance in
+The trim picks code 3 at typ, 4 at fast and 2 at slow, with 10 counts of
+separation at typ. The external count against the sensor capacitance in
 [doc/plots/counts.png](doc/plots/counts.png), drawn by
 `doc/plots/plot_counts.py`, is still that of the schematic core of commit
 6bcdb12. The drawn core is in
 [doc/plots/layout.png](doc/plots/layout.png), drawn by
-`doc/plots/plot_layout.py`, and the crossings in
-[doc/crossings.rst](doc/crossings.rst).
+`doc/plots/plot_layout.py`. The crossings in
+[doc/crossings.rst](doc/crossings.rst) are those of an earlier schematic
+and were not rerun on the extracted core.
 
 ## Use
 
