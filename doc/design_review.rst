@@ -413,8 +413,10 @@ with saved waveforms. The findings and their cover are listed below.
      - Race windows with a latch step, 10 ns elsewhere, in every deck that
        runs races (design notes, section 2.19). The 'tool:' rows for
        simulator stops are gone from signoff/pending.
-     - Every macro and block row at every corner in one sign-off run; the
-       chain_load fault at all three corners.
+     - Every macro and block row with a figure at every corner in one
+       sign-off run, but for 3 of the 30 offset samples. The chain_load
+       fault is caught at typ and fast, and its slow run still stops
+       (pending).
    * - E2
      - Near-tie decisions depended on the time step.
      - serious

@@ -36,19 +36,26 @@ leakage benches ran at every corner, where the slow corner stopped on a
 NaN before. The rows still open are listed in
 [signoff/pending](signoff/pending).
 
-That clean-clone run took ROW_CI_TIME on 8 cores, over the 30-minute aim
-of the specification, and a typical conversion costs about 395 s of CPU
-(`make convert` at its defaults), against an aim of 100 s.
+That clean-clone run failed after 97.5 minutes (5851 s) on 8 cores, far over
+the 30-minute aim. Its check of signoff/filtamp.toml ended with two items
+that were not yet on the open list, the offset row (3 of 30 samples stop)
+and the planted chain_load fault (its slow run stops), and
+signoff/filtamp_core.toml was not reached. Both items are now on the open
+list, the two configurations now run side by side, and the core rows below
+come from single-bench runs of this commit (`signoff sim
+signoff/filtamp_core.toml core --corner C`). A typical conversion costs
+about 395 s of CPU (`make convert` at its defaults), against an aim of
+100 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.935 pF | typ, code 4 | met |
 | function | 4 to 6 pF | 4.520 to 5.504 pF | slow, fast | met |
 | counts_per_250ff | 4 or more | 5 counts | slow, 2.0, 3.5 pF | met |
-| counts_per_250ff_supply (project) | 4 or more | ROW_SUPPLY | ROW_SUPPLY_WHERE | met |
+| counts_per_250ff_supply (project) | 4 or more | 5 counts | 1.08 V at every corner | met |
 | error_after_trim | within 250 fF | -57.6 to +43.6 fF, stretch 125 fF met too | fast 1.08 V 3.5 pF, slow 1.08 V 3.5 pF | met |
 | conversion_time, 5.0 pF, code 4 | 220 us or less | 207.9 us | fast | met |
-| conversion_time_cold_high (project) | 220 us or less | ROW_COLD_HIGH | -40 C, 1.32 V | ROW_COLD_HIGH_STATUS |
+| conversion_time_cold_high (project) | 220 us or less | 227.4 us | slow, -40 C, 1.32 V | open |
 | conversion_time_trimmed (project) | 220 us or less | 207.9 us | fast and slow, 1.32 V | met |
 | cold_start | 1 count or less | 1 count | fast, 2.0 pF | met |
 | supply_current | 0.25 uA or less | 0.2387 uA | typ | met |
