@@ -69,7 +69,7 @@ about 395 s of CPU (`make convert` at its defaults), against an aim of
 | trim_separation (project) | 6 counts or more | 10 counts | typ | met |
 | offset_sigma (project) | 15 mV or less | 11.95 mV over 27 samples; 3 of 30 stop | typ | open |
 | cint_group_mismatch (project) | within 20 fF, 3 sigma | -7.20 fF | typ | met |
-| core_counts_per_250ff (extracted core) | 4 or more | ROW_CORE | ROW_CORE_WHERE | ROW_CORE_STATUS |
+| core_counts_per_250ff (extracted core) | 4 or more | 5 counts (7 at fast) | slow, and typ at 5.0 pF | met |
 | model, mismatch, trim_code, logic_bench and flow rows | | not built | | open |
 
 The trim picks code 3 at typ, 4 at fast and 2 at slow, with 10 counts of
