@@ -43,7 +43,11 @@ and the planted chain_load fault (its slow run stops), and
 signoff/filtamp_core.toml was not reached. Both items are now on the open
 list, the two configurations now run side by side, and the core rows below
 come from single-bench runs of this commit (`signoff sim
-signoff/filtamp_core.toml core --corner C`). A typical conversion costs
+signoff/filtamp_core.toml core --corner C`). The sign-off table of that run is
+kept, as `make results` writes it, in
+[doc/results/filtamp.md](doc/results/filtamp.md), while
+[doc/results/filtamp_core.md](doc/results/filtamp_core.md) is still that of
+commit 5c36a1f. A typical conversion costs
 about 395 s of CPU (`make convert` at its defaults), against an aim of
 100 s.
 

@@ -2,18 +2,18 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed reading of 5.0 pF, typical | at least 4, at most 6 | 4.9412 | pF | typ | 4.9412 | 4.9412 | met on the schematic |
-| Untrimmed reading of 5.0 pF | at least 4, at most 6 |  | pF |  |  |  | not measured |
-| External count per 250 fF | at least 4 |  | counts |  |  |  | not measured |
-| Error at 2.0, 3.5 and 5.0 pF after trim at 27 C, 1.2 V, 3.5 pF | at least -250, at most 250 |  | fF |  |  |  | not measured |
-| Error after trim, stretch | at least -125, at most 125 |  | fF |  |  |  | not measured (stretch) |
+| Untrimmed reading of 5.0 pF, typical | at least 4, at most 6 | 4.9346 | pF | typ | 4.9346 | 4.9346 | met on the schematic |
+| Untrimmed reading of 5.0 pF | at least 4, at most 6 | 5.5043 | pF | fast | 4.52 | 5.5043 | met on the schematic |
+| External count per 250 fF | at least 4 | 5 | counts | slow cext=2.0p | 5 | 8 | met on the schematic |
+| Error at 2.0, 3.5 and 5.0 pF after trim at 27 C, 1.2 V, 3.5 pF | at least -250, at most 250 | -57.6 | fF | fast vdd=1.08 | -57.6 | 43.6 | met on the schematic |
+| Error after trim, stretch | at least -125, at most 125 | -57.6 | fF | fast vdd=1.08 | -57.6 | 43.6 | met on the schematic (stretch) |
 | Error at 2.0 pF over mismatch, model, each sample trimmed | at least -250, at most 250 |  | fF |  |  |  | not measured |
 | Error at 5.0 pF over mismatch, model, each sample trimmed | at least -250, at most 250 |  | fF |  |  |  | not measured |
-| Conversion of 5.0 pF, both charges included | at most 220 |  | us |  |  |  | not measured |
-| First reading after power-down against a warm reading | at most 1 |  | counts |  |  |  | not measured |
-| Mean analog supply current, 5.0 pF conversion | at most 0.25 | 0.2465 | uA | typ | 0.2465 | 0.2465 | met on the schematic |
-| Standby current, powered down | at most 500 | 90.278 | nA | fast temp=125 | 0.58809 | 90.278 | met on the schematic |
-| Standby current at 125 C, stretch | at most 100 | 90.278 | nA | fast temp=125 | 15.111 | 90.278 | met on the schematic (stretch) |
+| Conversion of 5.0 pF, both charges included | at most 220 | 207.89 | us | fast | 169.54 | 207.89 | met on the schematic |
+| First reading after power-down against a warm reading | at most 1 | 1 | counts | fast cext=2.0p | 0 | 1 | met on the schematic |
+| Mean analog supply current, 5.0 pF conversion | at most 0.25 | 0.23866 | uA | typ | 0.23866 | 0.23866 | met on the schematic |
+| Standby current, powered down | at most 500 | 86.948 | nA | fast temp=125 | 0.6385 | 86.948 | met on the schematic |
+| Standby current at 125 C, stretch | at most 100 | 86.948 | nA | fast temp=125 | 14.478 | 86.948 | met on the schematic (stretch) |
 | Model against transistors at 2.0, 3.5 and 5.0 pF | at most 2 |  | counts |  |  |  | not measured |
 | Trim code from the model against the transistors | at most 0 |  | codes |  |  |  | not measured |
 | Self-checking sequencer bench around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -23,14 +23,16 @@
 | Routing violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
 | Sequencer supply current during a conversion, reported | no limit |  | uA |  |  |  | not measured (stretch) |
 | Sequencer testbench around the race model, step order included | at most 0 | 0 | failures | typ | 0 | 0 | met |
-| Sense rail leakage, either count setting, rail at the supply and at 0.75 V | at most 5 | 6.4899 | nA | fast code=0 rail_high=1 | 0.0039674 | 6.4899 | missed on the schematic |
-| Rail leakage seen by one count only | at most 0.1 | 0.076815 | nA | typ code=15 rail_high=1 | 5.6889e-06 | 0.076815 | met on the schematic |
-| Capture hold, slave closing to master opening, worst race | at least 1 |  | ns |  |  |  | not measured |
-| Wrong or unresolved decisions, races won, lost and near-ties | at most 0 |  | races |  |  |  | not measured |
+| Sense rail leakage, either count setting, rail at the supply and at 0.75 V | at most 5 | 3.9436 | nA | fast code=0 rail_high=1 | 0.0047172 | 3.9436 | met on the schematic |
+| Rail leakage seen by one count only | at most 0.1 | 0.076795 | nA | typ code=15 rail_high=1 | 1.1066e-05 | 0.076795 | met on the schematic |
+| Capture hold, slave closing to master opening, worst race | at least 1 | 288.36 | ns | slow | 288.36 | 292.2 | met on the schematic |
+| Capture setup, decision settled to master closing, worst race outside the tie band | at least 1 | 1.74 | ns | fast | 1.74 | 3.85 | met on the schematic |
+| Wrong, undecided or unheld decisions, and captures against the mutex, outside the tie band | at most 0 | 0 | races | typ | 0 | 0 | met on the schematic |
+| Decisions outside the tie band that change with race_step halved | at most 0 | 0 | races | typ | 0 | 0 | met on the schematic |
 | Decision offset of the sense rail against V_low, over mismatch | at most 15 |  | mV |  |  |  | not measured |
-| External count per 250 fF at both supply ends | at least 4 |  | counts |  |  |  | not measured |
-| Conversion of 5.0 pF at the code the trim picks | at most 220 |  | us |  |  |  | not measured |
+| External count per 250 fF at both supply ends | at least 4 | 5 | counts | typ cext=2.0p vdd=1.08 | 5 | 8 | met on the schematic |
+| Conversion of 5.0 pF at the code the trim picks | at most 220 | 207.89 | us | slow vdd=1.32 | 151.25 | 207.89 | met on the schematic |
 | Nearest neighbour's abs(N_ext - N_int) less the trimmed code's | at least 6 | 10 | counts | typ vdd=1.08 | 10 | 10 | met on the schematic |
 | Error of the 4 pF group of C_int against its nominal, over mismatch | at least -20, at most 20 | -7.2027 | fF | typ, 3sigma of 30 samples | -7.2027 | -1.6735 | met on the schematic |
-| Counts per pF of the external count, from the charge per cycle at the supply and near V_low | at least 16.4, at most 28.8 | 18.477 | counts/pF | slow | 18.477 | 22.738 | met on the schematic |
-| Conversion of 5.0 pF at code 4 (the highest trimmed code), 1.32 V, -40 C | at most 220 |  | us |  |  |  | not measured |
+| Counts per pF of the external count, from the charge per cycle at the supply and near V_low | at least 16.4, at most 28.8 | 26.902 | counts/pF | fast | 19.986 | 26.902 | met on the schematic |
+| Conversion of 5.0 pF at code 4 (the highest trimmed code), 1.32 V, -40 C | at most 220 | 227.36 | us | slow temp=-40 vdd=1.32 | 200.81 | 227.36 | missed on the schematic |
