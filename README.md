@@ -48,8 +48,8 @@ kept, as `make results` writes it, in
 [doc/results/filtamp.md](doc/results/filtamp.md), while
 [doc/results/filtamp_core.md](doc/results/filtamp_core.md) is still that of
 commit 5c36a1f. A typical conversion costs
-about 395 s of CPU (`make convert` at its defaults), against an aim of
-100 s.
+395 to 474 s of CPU (`make convert` at its defaults, alone and in that
+run), against an aim of 100 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -112,7 +112,8 @@ resistor under 100 MOhm, nan or inf is refused with an error.
 
 The run prints a line at each phase of the conversion and keeps its files in
 a new numbered folder under build/convert (run_001, run_002 and so on). At
-its defaults it reads 91 and 90 counts and takes about 6 CPU-minutes. A run
+its defaults it reads 96 and 95 counts (3.537 pF) and took 474 s of CPU in
+the clean-clone run of 0db4e68, with the cores shared. A run
 that ngspice stops prints `stopped`, the phase and ngspice's own error line,
 and exits with an error, with no later phase.
 
