@@ -73,7 +73,13 @@ Xwdbl  xdbl.launch_b  avdd xdbl.out_s  xdbl.vs  xdbl.out_r  xdbl.vr  xdbl.xarb.c
 
 .save i(Vhigh) i(Vend) i(Vdbl) v(high_src) v(end_src) v(vlow_end)
 .save v(xhigh.launch_s) v(xhigh.out_s) v(xend.launch_s) v(xend.out_s)
-.tran 50n 5.8u 0 10n
+
+* Outside the windows the step is at most 2 ns here, not 10 ns as in the
+* longer decks: a chain pair that runs outside the windows (the double
+* pair left on in the single range) switches at ss with stages of tens of
+* ns, and a 10 ns step stopped in one of its edges at 1.835 us. The deck
+* is short, so this costs 85 to 105 s at ss (design notes, section 2.20).
+.tran 50n 5.8u 0 2n
 
 * ---------------------------------------------------------------------------
 * Figures

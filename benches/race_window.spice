@@ -7,10 +7,13 @@
 *
 * ngspice's step control keeps the truncation error of every charge under
 * its tolerance. A capacitor driven by a sine of period 3 x race_step holds
-* the step near race_step, whatever the sine's amplitude, while its window
-* is open, and draws no step limit at all while the window is closed. This
-* caps the step without breakpoints, which would restart the integration
-* at first order each time.
+* the step under race_step while its window is open (the longest step in a
+* window of the arbiter deck at slow was 0.43 ns), and draws no step limit
+* at all while the window is closed. This caps the step without
+* breakpoints, which would restart the integration at first order each
+* time. A sine only holds the step while it is sampled a few times a
+* period; a step that is already longer than its period when it switches
+* on aliases it and is not cut (design notes, section 2.20).
 *
 * The window opens at either launch edge and stays open until the race has
 * settled:
@@ -20,7 +23,7 @@
 * and then for about 3 ns more while the slave settles.
 
 .subckt race_window launch_b avdd out_s vs out_r vr strobe vlow qs qr
-.param race_step=0.5n latch_step=30p
+.param race_step=0.5n latch_period=0.3n latch_amp=1
 
 * A rail under 0.3 V reads as idle, so an unpowered chain keeps it closed,
 * and the window stays shut while avdd ramps up.
@@ -45,9 +48,22 @@ Cpacer   pace  0 1f
 * constant leaves Newton's matrix nearly singular, and with no voltage
 * limiting in PSP103 the iterates then run to NaN, so the step is held well
 * under it until the mutex has decided, whatever the strobe does.
+*
+* A sine in quadrature (sine and cosine on two capacitors) keeps the
+* truncation error the same at every phase, so the step stays even. The
+* charge of the race pacer (0.1 fC) is under ngspice's charge tolerance
+* (chgtol, 10 fC), so there the step also falls with the amplitude; the
+* latch pacer's period and amplitude are set for the step, not derived
+* from it: period 0.3 ns at 1 V held the step at 26 to 46 ps (median 28 ps)
+* through a near-tie at typ (design notes, section 2.20). A sine of period
+* 90 ps at 0.1 V, the first form, was sampled at 200 to 380 ps once the
+* race pacer had let the step grow: it aliased and held nothing.
 Bmid     mid   0 v = 1 - (1 - 1 / (1 + exp(-(v(qs) - 0.1*v(vlow)) / 0.01)) / (1 + exp(-(0.9*v(vlow) - v(qs)) / 0.01)))
 +                      * (1 - 1 / (1 + exp(-(v(qr) - 0.1*v(vlow)) / 0.01)) / (1 + exp(-(0.9*v(vlow) - v(qr)) / 0.01)))
-Blatch   fine  0 v = 0.1 / (1 + exp(-(v(mid) - 0.2) / 0.01)) * v(high_s) * v(high_r)
-+                  * sin(2 * pi * time / (3 * latch_step))
+Blatch   fine  0 v = {latch_amp} / (1 + exp(-(v(mid) - 0.2) / 0.01)) * v(high_s) * v(high_r)
++                  * sin(2 * pi * time / latch_period)
+Bquad    quad  0 v = {latch_amp} / (1 + exp(-(v(mid) - 0.2) / 0.01)) * v(high_s) * v(high_r)
++                  * cos(2 * pi * time / latch_period)
 Clatch   fine  0 1f
+Cquad    quad  0 1f
 .ends race_window
