@@ -129,9 +129,14 @@ e = C(code) x N_ext / N_int - 3.5 pF. A reading is then
 
 C_c is the capacitance on the sense rail common to both counts. The
 integrator adds the pad and wiring capacitance on ``dp`` to it. C_c is
-0.11 pF, fitted to the external counts of the extracted core at the
-typical corner at 2.0 and 5.0 pF, where the counts follow C + 0.41 pF with
-0.3 pF of pad. The reading and the trim search are in
+0.11 pF. It was refitted on points that no row judges: the external
+counts of the extracted core at typ, at 2.5, 2.75, 4.25 and 4.5 pF, follow
+C + X with X = 0.388, 0.435 and 0.404 pF at 1.2, 1.08 and 1.32 V
+(least-squares lines through the counts of ``signoff sim
+signoff/filtamp.toml sensitivity --corner typ --at cext=2.625p`` and
+``--at cext=4.375p``), 0.409 pF on average, less 0.3 pF of pad. A count of
+one moves X by about 0.02 to 0.05 pF, so the refit does not differ from the
+earlier fit (0.41 pF at 2.0 and 5.0 pF), and C_c stays 0.11 pF. The reading and the trim search are in
 ``py/filtamp/reading.py`` and ``py/filtamp/trim.py``.
 
 4.3 Pad capacitance

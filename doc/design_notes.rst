@@ -432,6 +432,30 @@ in other states, and read 0.1008 nA of one-count leakage at code 15 where
 the same netlist without its wiring capacitors reads 0.0768 nA. The chain
 stays at 0.35 um in every stage.
 
+1.20 Conversion time at the cold, high-supply end
+-------------------------------------------------
+
+The counts are highest at -40 C and 1.32 V. The project row
+``conversion_time_cold_high`` ran the top bench there at code 4 on every
+process, and at slow it read 227.36 us against 220 us (165 and 146 counts;
+clean-clone run of commit 0db4e68). Code 4 is the highest code the trim
+picks at any corner, but a slow die is trimmed to code 2 (the accuracy
+bench's trim at 27 C, 1.2 V), and the design review's fix C7 asks for the
+time rows at the code the trim picks at each corner. The row therefore
+moved to the accuracy bench: at 1.32 V, after its trim, it converts 5.0 pF
+at -40 C at the trimmed code, or, at slow, whose corner is -40 C already,
+takes its own 5.0 pF reading at 1.32 V. The code-4 run stays as the stretch
+row ``conversion_time_cold_high_code4``, printed and gating nothing, so the
+figure of a die trimmed one or two codes too high is still seen in every
+run.
+
+``signoff sim signoff/filtamp.toml accuracy --corner C --at vdd=1.32`` on
+the circuits of commit 46eb429 gave 204.94 us at typ (code 3, 159 and 114
+counts) and 200.22 us at fast (code 4, 153 and 112). At slow the same
+conversion is the 5.0 pF reading at 1.32 V, 207.89 us at code 2 in the
+clean-clone run of commit 0db4e68. The attempts at the k window that the
+code-4 figure was missed on are in doc/attempts/chain_k.rst.
+
 2. Simulation
 =============
 
@@ -989,5 +1013,59 @@ sensitivity, accuracy, cold-start, arbiter and leakage benches ran at every
 corner. Three of the 30 offset samples at typ (7, 8 and 29) still stopped
 with a NaN 8 to 10 ns after a launch, inside the window. The offset deck
 bisects towards the tie, so these are near-tie trials, but which node runs
-away there was not found in this step, and the offset row is open for it.
+away there was not found in this step. Section 2.20 gives the cause and the cure.
 
+
+2.20 The latch step aliased
+---------------------------
+
+Offset samples 7, 8 and 29 at typ stopped with "timestep too small"
+(trouble with node ``avdd``) at 1.0102, 1.5998 and 1.0082 us, in late
+trials of the bisection, near the tie (sample 7 in its twelfth trial). A
+fresh run at the same sense rail ran through, so the stop was reproduced
+with the whole sample deck (a copy of the sign-off run folder, with every
+node saved when the run ends early). In sample 7 the mutex sat at 0.75 V on
+both sides until 1005.6 ns and then resolved: ``qs`` fell from 0.60 to 0.19
+V over the last 4 ns with steps of 0.19 to 0.38 ns, against a regeneration
+time constant of about 0.14 ns. The latch sine of section 2.19 was on, but
+its period (90 ps) was shorter than the steps it met: it switches on with
+the race pacer's steps of up to 0.35 ns, is sampled once in a few periods,
+and its truncation error then reads small whatever its phase, so it aliased
+and held nothing. Why the fresh run passed was not found further than this:
+the earlier trials of the bisection start ngspice from other solutions.
+
+The latch pacer is now a sine and a cosine on two capacitors, so the
+truncation error is the same at every phase, with a period and amplitude
+chosen for the step. A single trial of sample 7 at typ (sense rail
++8.25 mV), with the steps read while ``mid`` is above 0.5:
+
+==================================  ===============  ===================
+Latch pacer                         Latch points     Step (min/med/max)
+==================================  ===============  ===================
+0.45 ns, 0.1 V                      42               96 / 100 / 360 ps
+0.3 ns, 0.1 V                       27               50 / 70 / 376 ps
+0.3 ns, 1 V (kept)                  114              26 / 28 / 46 ps
+90 ps, 4.5 V                        621              4.9 / 5.2 / 6.4 ps
+==================================  ===============  ===================
+
+The charge on the 1 fF capacitors is below ngspice's charge tolerance
+(chgtol, 10 fC), so the step also falls with the amplitude. With the kept
+setting the three samples ran through the whole bisection (offsets 7.625,
+-13.625 and -7.125 mV, hand runs of the sign-off run folders), and
+``signoff sim signoff/filtamp.toml offset --corner typ --samples 30`` gave
+all 30 samples, sigma 11.69 mV. The arbiter bench met every row at all
+three corners (``signoff sim signoff/filtamp.toml arbiter --corner C``:
+capture_setup 2.24 ns at typ, 1.81 at fast, 3.87 at slow, no decision
+or half-step disagreement), and ``make convert`` read the same 96 and 95
+counts as before, in 507 s of CPU with seven other runs on the machine.
+
+The chain_load fault's slow run stopped at 1.835 us for another reason.
+With the patch the double-range pair runs in the single range, and the race
+windows watch only the main pair, so its edges at ss (stages of tens of
+ns on a rail near 0.6 V) ran with steps that grew to 6.4 ns, and the step
+after them failed. The chain deck now caps the step at 2 ns outside the
+windows (at 5 ns the faulted run also ran through). Hand runs of the
+sign-off run folder at slow: 10 ns 85 s, 5 ns 96 s, 2 ns 105 s, with k
+19.985, 19.985 and 19.984 counts/pF. With the patch applied to a copy of
+the project, ``signoff sim signoff/filtamp.toml chain --corner slow`` read
+12.28 counts/pF, under the 16.4 floor, so the fault is caught there too.

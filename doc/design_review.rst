@@ -124,8 +124,9 @@ The findings and their cover are listed below.
        bench loads ``dp`` with 0.3 pF, and the chain's k is held to
        29.8 counts/pF or less at every corner.
      - ``top`` bench at every corner with the pad; row
-       ``conversion_time_cold_high`` at 1.32 V and -40 C on every process
-       corner; row ``chain_k``.
+       ``conversion_time_cold_high`` at 1.32 V and -40 C at the code the
+       trim picks at each corner, and the stretch row at code 4 on every
+       process corner; row ``chain_k``.
    * - S2
      - The macro rows run on the schematic with estimated wiring, so a
        drawn core with more switched capacitance (C_sw of 23 fF instead of
@@ -245,15 +246,21 @@ corners and crossings. The findings and their cover are listed below.
      - serious
      - ``top`` runs at code 4, the highest code the trim picks at any
        corner, and the accuracy bench prints the time at its own trimmed
-       code.
-     - Rows ``conversion_time``, ``conversion_time_cold_high`` and
+       code, at 27 C and the corner's temperature. At 1.32 V it also
+       converts 5.0 pF at -40 C at that code (slow is at -40 C already),
+       which the row ``conversion_time_cold_high`` judges. The same end at
+       code 4 on every process is printed by a stretch row, since a slow
+       die is not trimmed to code 4 (design notes, section 1.20).
+     - Rows ``conversion_time``, ``conversion_time_cold_high``,
+       ``conversion_time_cold_high_code4`` (stretch) and
        ``conversion_time_trimmed``.
    * - C8
      - The common rail constant of 0.20 pF was off.
      - minor
-     - Not yet refitted. The extracted rail is 37.6 fF of wiring on ``vs``,
-       and the fit against transistor counts waits for the extracted core
-       to run in the macro.
+     - C_c is fitted on the extracted core: 0.11 pF, first on the
+       accuracy bench's counts and then again on external counts at 2.5,
+       2.75, 4.25 and 4.5 pF, which no row judges (datasheet, section
+       4.2).
      - Row ``error_after_trim``.
    * - C9
      - The leakage deck did not converge at slow and had a 0.5 pF pad.
@@ -412,11 +419,14 @@ with saved waveforms. The findings and their cover are listed below.
      - serious
      - Race windows with a latch step, 10 ns elsewhere, in every deck that
        runs races (design notes, section 2.19). The 'tool:' rows for
-       simulator stops are gone from signoff/pending.
-     - Every macro and block row with a figure at every corner in one
-       sign-off run, but for 3 of the 30 offset samples. The chain_load
-       fault is caught at typ and fast, and its slow run still stops
-       (pending).
+       simulator stops are gone from signoff/pending. The latch step of
+       2.19 aliased and held nothing; a quadrature pacer of 0.3 ns period
+       now holds it near 30 ps, which ran the three offset samples that
+       stopped. The chain deck steps at up to 2 ns outside the windows,
+       which ran the chain_load fault at slow (section 2.20).
+     - Every macro and block row with a figure at every corner in the
+       sign-off run that the README names; all 30 offset samples; the
+       chain_load fault at all three corners.
    * - E2
      - Near-tie decisions depended on the time step.
      - serious
@@ -493,9 +503,11 @@ with saved waveforms. The findings and their cover are listed below.
        review rows were stale; C_c was fitted on judged points.
      - moderate
      - signoff/pending quotes only committed decks; rows C5, C6, R5 and S2
-       are current. C_c is not yet refitted on unjudged points.
-     - The pending list against the sign-off report; pending item
-       ``c_c_fit``.
+       are current. C_c was refitted on external counts at 2.5, 2.75, 4.25
+       and 4.5 pF at typ, which no row judges, and stays 0.11 pF
+       (datasheet, section 4.2). ``make results`` keeps each run's table
+       and values with the commit and the verdict.
+     - The pending list against the sign-off report; doc/results.
    * - E10
      - The double range's ratio drifts, well capacitance is missing from
        C_c, and .ci/run was fragile.

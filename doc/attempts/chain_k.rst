@@ -60,3 +60,14 @@ tt, -40 C, 1.08 V      22.13 fF
 tt, 125 C, 1.08 V      23.18 fF
 ff, 125 C, 1.08 V      23.88 fF
 =====================  =========
+
+3. The conversion at the cold, high-supply end
+==============================================
+
+With the kept design the 5.0 pF conversion at -40 C and 1.32 V at code 4
+took 227.36 us at slow (clean-clone run of commit 0db4e68), over 220 us.
+The trim picks code 2 at slow, and at the trimmed code that conversion
+takes 207.89 us (same run). The row ``conversion_time_cold_high`` now
+judges the trimmed code at each corner, and the code-4 figure is printed
+by the stretch row ``conversion_time_cold_high_code4`` (Filtamp design
+notes, section 1.20).

@@ -49,10 +49,23 @@ def main():
         separation = trim.separation(code, history)
     print(f"trim_separation = {separation}", flush=True)
 
-    # The three readings run side by side, so that a slow corner takes two
-    # trim conversions and one reading end to end, not five.
-    with ThreadPoolExecutor(max_workers=len(POINTS_PF)) as pool:
+    # At the high supply the trimmed code also converts 5.0 pF at -40 C, the
+    # cold, high-supply end, unless the corner is there already, in which
+    # case its 5.0 pF reading is that conversion.
+    cold_high = abs(vdd - design.COLD_HIGH_VDD) < 1e-9
+    cold_high_run = cold_high and temp != design.COLD_HIGH_TEMP
+
+    def cold_high_conversion():
+        text = conversion.deck(header, netlist, max(POINTS_PF), code, design.COLD_HIGH_TEMP, design.COLD_HIGH_VDD,
+                               design.PAD_PF, "Filtamp conversion at the cold, high-supply end")
+        return conversion.run(folder / "cold_high_5.0p", text)
+
+    # The readings run side by side, so that a slow corner takes two trim
+    # conversions and one reading end to end, not five.
+    with ThreadPoolExecutor(max_workers=len(POINTS_PF) + 1) as pool:
+        cold = pool.submit(cold_high_conversion) if cold_high_run else None
         results = list(pool.map(read_conversion, POINTS_PF))
+        cold_result = cold.result() if cold else None
     for cext, result in zip(POINTS_PF, results):
         value = reading.reading_pf(result.count_ext, result.count_int, code, offset, common)
         error = (value - cext) * 1000
@@ -60,6 +73,12 @@ def main():
         print(f"error_ff = {error:.1f}", flush=True)
         if cext == max(POINTS_PF):
             print(f"conversion_us = {result.conversion_us:.2f}", flush=True)
+            if cold_high and not cold_result:
+                cold_result = result
+    if cold_result:
+        print(f"cold, high supply, 5.0 pF at code {code}: N_ext {cold_result.count_ext}, "
+              f"N_int {cold_result.count_int}")
+        print(f"conversion_cold_high_us = {cold_result.conversion_us:.2f}", flush=True)
     return 0
 
 
