@@ -66,3 +66,6 @@ Xseq clk rst_n start code0 code1 code2 code3 range_dbl finish run chg sel_ext se
 Xwindow xanalog.xcore.launch_b avdd xanalog.xcore.out_s xanalog.xcore.vs
 + xanalog.xcore.out_r xanalog.xcore.vr xanalog.xcore.xarb_ck xanalog.vlow
 + xanalog.xcore.xarb_qs xanalog.xcore.xarb_qr race_window
+
+* Step cap while the level shifter flips
+Xshiftwin xanalog.lost finish xanalog.vlow avdd shift_window

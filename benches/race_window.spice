@@ -67,3 +67,25 @@ Bquad    quad  0 v = {latch_amp} / (1 + exp(-(v(mid) - 0.2) / 0.01)) * v(high_s)
 Clatch   fine  0 1f
 Cquad    quad  0 1f
 .ends race_window
+
+* ---------------------------------------------------------------------------
+* Level-shifter window
+* ---------------------------------------------------------------------------
+* The level shifter flips once at the end of each count, when lost rises,
+* after the race window has closed. At ss, -40 C, 1.32 V its weak latch
+* takes tens of ns to flip, and with the 10 ns steps outside the race
+* windows ngspice stopped in that flip (design notes, section 2.21). This
+* window holds the step under race_step while the shifter's output
+* disagrees with its input, and for about 2 ns after, with the same pacer
+* as the race window.
+.subckt shift_window in out vlow avdd
+.param race_step=0.5n
+Bin      high_in  0 v = 1 / (1 + exp(-(v(in) - v(vlow)/2) / 0.02))
+Bout     high_out 0 v = 1 / (1 + exp(-(v(out) - v(avdd)/2) / 0.02))
+Bdiffer  differ   0 v = (v(high_in) + v(high_out) - 2 * v(high_in) * v(high_out))
++                     / (1 + exp(-(v(avdd) - 0.9) / 0.02)) / (1 + exp(-(v(vlow) - 0.3) / 0.02))
+Rhold    differ   held 1k
+Chold    held     0    2p
+Bpacer   pace     0 v = 0.1 / (1 + exp(-(v(held) - 0.2) / 0.01)) * sin(2 * pi * time / (3 * race_step))
+Cpacer   pace     0 1f
+.ends shift_window

@@ -1065,7 +1065,43 @@ windows watch only the main pair, so its edges at ss (stages of tens of
 ns on a rail near 0.6 V) ran with steps that grew to 6.4 ns, and the step
 after them failed. The chain deck now caps the step at 2 ns outside the
 windows (at 5 ns the faulted run also ran through). Hand runs of the
-sign-off run folder at slow: 10 ns 85 s, 5 ns 96 s, 2 ns 105 s, with k
+sign-off run folder at slow, three side by side: 10 ns 85 s, 5 ns 96 s, 2 ns 105 s of wall time, with k
 19.985, 19.985 and 19.984 counts/pF. With the patch applied to a copy of
 the project, ``signoff sim signoff/filtamp.toml chain --corner slow`` read
 12.28 counts/pF, under the 16.4 floor, so the fault is caught there too.
+
+Over the 30 samples of that offset run the decision offset has a mean of
+-4.31 mV and a sigma of 11.69 mV, so mean plus three sigma is +30.75 mV
+and mean less three sigma -39.37 mV. The offset moves the rail at which a
+count ends. With the charges per cycle of the chain bench at slow
+(``signoff sim signoff/filtamp.toml chain --corner slow``, 19.98
+counts/pF) and the end voltage moved by the offset, k is 17.86 counts/pF on
+a +3 sigma die at slow, above the 16.4 floor, and 22.86 on a -3 sigma die.
+Such a die counts about 14 % more at every capacitance, so its conversion
+is about 14 % longer; no row judges the conversion time over mismatch.
+
+2.21 The level shifter's flip at the end of a count
+---------------------------------------------------
+
+The clean-clone run of ``.ci/run`` on commit eea59f6 failed on one
+conversion: the accuracy bench's 5.0 pF reading at slow and 1.32 V (ss,
+-40 C, code 2) stopped with "timestep too small" (cause unrecorded) at
+131.532 us, at the end of the external count. Every other item of both
+configurations passed or was pending. A copy of that run folder with every
+node saved stopped at the same point. ``lost`` had risen at 131.47 us and
+the race window had closed with it, so the step grew to 10 ns, while the
+level shifter flipped: at ss and -40 C its latch (a 2 um PMOS against an
+NMOS driven from V_low) had pulled ``left`` only from 1.32 to 0.84 V, and
+``finish`` was still low, 60 ns later. The stack node ``right_s`` sat at
+-0.29 V. The step that failed followed three steps of 10 ns, inside a flip
+that lasts longer than that. The same deck with the latch pacer of
+section 2.19, and with two other latch pacers, ran through this point, so
+the stop rests on where the steps fall, as the stops of section 2.19 did,
+and the previous clean-clone run had passed it.
+
+``benches/race_window.spice`` therefore has a second window,
+``shift_window``: it holds the step under ``race_step`` with the race
+pacer while the shifter's output disagrees with its input, and for about
+2 ns after. Every deck with a level shifter instantiates it (macro decks,
+core, offset and arbiter). It opens twice a count, when ``lost`` rises and
+when the clear drops it.
