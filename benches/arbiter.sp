@@ -104,7 +104,6 @@ Cw_launch launch_b 0  15f
 Cw_finish finish   0  5f
 
 Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow xarb.qs xarb.qr race_window
-Xshiftwin lost finish vlow avdd shift_window
 
 .save v(lost) v(xarb.ck) v(xarb.en) v(xarb.qs) v(xarb.qr) v(xarb.wr) v(launch_b) v(vlow)
 .tran 50n 16.93u 0 10n

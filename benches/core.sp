@@ -75,7 +75,6 @@ Xcore  avdd vlow 0 dp ci clk run chg sel_ext sel_int park_ext park_int pd dbl cl
 Xshift lost finish vlow avdd 0 level_shift
 
 Xwindow xcore.launch_b avdd xcore.out_s xcore.vs xcore.out_r xcore.vr xcore.xarb.ck vlow xcore.xarb.qs xcore.xarb.qr race_window
-Xshiftwin lost finish vlow avdd shift_window
 
 .save v(lost)
 

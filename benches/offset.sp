@@ -71,7 +71,6 @@ Cw_launch launch_b 0  15f
 Cw_finish finish   0  5f
 
 Xwindow launch_b avdd out_s vs out_r vr xarb.ck vlow xarb.qs xarb.qr race_window
-Xshiftwin lost finish vlow avdd shift_window
 
 .save v(lost) v(vs) v(vr)
 .tran 50n 2100n 0 10n

@@ -77,7 +77,8 @@ Cquad    quad  0 1f
 * windows ngspice stopped in that flip (design notes, section 2.21). This
 * window holds the step under race_step while the shifter's output
 * disagrees with its input, and for about 2 ns after, with the same pacer
-* as the race window.
+* as the race window. Only the macro decks use it: in the offset deck it
+* moved the steps so that another sample stopped (section 2.21).
 .subckt shift_window in out vlow avdd
 .param race_step=0.5n
 Bin      high_in  0 v = 1 / (1 + exp(-(v(in) - v(vlow)/2) / 0.02))

@@ -1102,6 +1102,17 @@ and the previous clean-clone run had passed it.
 ``benches/race_window.spice`` therefore has a second window,
 ``shift_window``: it holds the step under ``race_step`` with the race
 pacer while the shifter's output disagrees with its input, and for about
-2 ns after. Every deck with a level shifter instantiates it (macro decks,
-core, offset and arbiter). It opens twice a count, when ``lost`` rises and
-when the clear drops it.
+2 ns after. It opens twice a count, when ``lost`` rises and when the clear
+drops it. With it the stopped deck (a copy of the run folder with the new
+window put in) ran through the whole conversion. The macro decks
+(``benches/macro.spice``) instantiate it, and only they: with it in the
+offset deck as well, ``signoff sim signoff/filtamp.toml offset --corner typ
+--samples 30`` stopped in sample 5 at 1.300 us, 4 ns after a falling
+launch (trouble with node ``avdd``), a sample that had run through in the
+clean-clone run of eea59f6 without it. The arbiter bench with it met every
+row at typ and slow. The core, offset and arbiter decks therefore stay as
+that run ran them. That a step cap elsewhere in the deck moves a stop from
+one sample to another says that the near-tie decks still depend on where
+the steps fall, as section 2.19 found; the cause of the sample-5 stop was
+not looked for. ``make convert`` with the macro window read 96 and 95
+counts in 474 s of CPU, as before.
