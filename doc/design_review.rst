@@ -424,9 +424,11 @@ with saved waveforms. The findings and their cover are listed below.
        now holds it near 30 ps, which ran the three offset samples that
        stopped. The chain deck steps at up to 2 ns outside the windows,
        which ran the chain_load fault at slow (section 2.20).
-     - Every macro and block row with a figure at every corner in the
-       sign-off run that the README names; all 30 offset samples; the
-       chain_load fault at all three corners.
+     - In the clean-clone run of eea59f6: every macro and block row with
+       a figure at every corner but for the accuracy bench's 5.0 pF reading
+       at slow, 1.32 V, which stopped in the level shifter's flip and got
+       a step window of its own after that run (design notes, section
+       2.21); all 30 offset samples; the chain_load fault caught.
    * - E2
      - Near-tie decisions depended on the time step.
      - serious

@@ -24,67 +24,66 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-0db4e68, whose circuit and benches are those of this commit (later commits
-changed the order in which the accuracy bench and the two configurations
-run, and the records). Every macro and core figure comes from the
-extracted drawn core, with the V_low filter, the C_int array and the level
-shifter as schematics. No figure comes from the model, which is not built
-yet. The reading uses C_c 0.11 pF. Every deck that runs races caps its step
-in race windows (Filtamp design notes, section 2.19), and with them every
-point of the top, sensitivity, accuracy, cold-start, arbiter, chain and
-leakage benches ran at every corner, where the slow corner stopped on a
-NaN before. The rows still open are listed in
-[signoff/pending](signoff/pending).
+eea59f6, whose sign-off tables and values are kept, as `make results` writes
+them, in [doc/results/filtamp.md](doc/results/filtamp.md) and
+[doc/results/filtamp_core.md](doc/results/filtamp_core.md), with the values
+beside them. Every macro and core figure comes from the extracted drawn
+core, with the V_low filter, the C_int array and the level shifter as
+schematics. No figure comes from the model, which is not built yet. The
+reading uses C_c 0.11 pF.
 
-That clean-clone run failed after 97.5 minutes (5851 s) on 8 cores, far over
-the 30-minute aim. Its check of signoff/filtamp.toml ended with two items
-that were not yet on the open list, the offset row (3 of 30 samples stop)
-and the planted chain_load fault (its slow run stops), and
-signoff/filtamp_core.toml was not reached. Both items are now on the open
-list, the two configurations now run side by side, and the core rows below
-come from single-bench runs of this commit (`signoff sim
-signoff/filtamp_core.toml core --corner C`). The sign-off table of that run is
-kept, as `make results` writes it, in
-[doc/results/filtamp.md](doc/results/filtamp.md), while
-[doc/results/filtamp_core.md](doc/results/filtamp_core.md) is still that of
-commit 5c36a1f. A typical conversion costs
-395 to 474 s of CPU (`make convert` at its defaults, alone and in that
-run), against an aim of 100 s.
+That run was not green. It took 108.8 minutes (6525 s) on 8 cores, far over
+the 30-minute aim. signoff/filtamp_core.toml ended SIGNOFF PASS. The check
+of signoff/filtamp.toml ended SIGNOFF FAIL on one conversion: the accuracy
+bench's 5.0 pF reading at slow and 1.32 V stopped with "timestep too small"
+at the end of its external count, so error_after_trim,
+conversion_time_trimmed and conversion_time_cold_high have no figure at
+slow and 1.32 V. Every other item passed or was on the open list, all 30
+offset samples ran, and the three planted faults were caught. The stop sat
+in the level shifter's slow flip after the race window had closed (Filtamp
+design notes, section 2.21), and the macro decks now give the shifter a
+step window of its own (commits 7ba1aef and cb658f8). That fix was checked by a hand run of the
+stopped deck, which ran through, and by single benches; it has not been
+through a whole clean-clone run. A typical conversion costs about 474 s of
+CPU (`make convert` at its defaults, with six other runs on the machine),
+against an aim of 100 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typ, untrimmed reading of 5.0 pF | 4 to 6 pF | 4.935 pF | typ, code 4 | met |
-| function | 4 to 6 pF | 4.520 to 5.504 pF | slow, fast | met |
-| counts_per_250ff | 4 or more | 5 counts | slow, 2.0, 3.5 pF | met |
-| counts_per_250ff_supply (project) | 4 or more | 5 counts | 1.08 V at every corner | met |
-| error_after_trim | within 250 fF | -57.6 to +43.6 fF, stretch 125 fF met too | fast 1.08 V 3.5 pF, slow 1.08 V 3.5 pF | met |
-| conversion_time, 5.0 pF, code 4 | 220 us or less | 207.9 us | fast | met |
-| conversion_time_cold_high (project) | 220 us or less | 227.4 us | slow, -40 C, 1.32 V | open |
-| conversion_time_trimmed (project) | 220 us or less | 207.9 us | fast and slow, 1.32 V | met |
+| function | 4 to 6 pF | 4.520 to 5.470 pF | slow, fast | met |
+| counts_per_250ff | 4 or more | 5 counts | slow, 2.0 pF | met |
+| counts_per_250ff_supply (project) | 4 or more | 5 counts | 1.08 V | met |
+| error_after_trim | within 250 fF | -40.7 to +43.6 fF in 5 of 6 runs; no figure at slow, 1.32 V | typ 1.08 V 3.5 pF, slow 1.08 V 3.5 pF | error in that run |
+| conversion_time, 5.0 pF, code 4 | 220 us or less | 207.3 us | fast | met |
+| conversion_time_cold_high (project), trimmed code, -40 C, 1.32 V | 220 us or less | 204.94 us (typ, code 3), 200.22 us (fast, code 4); no figure at slow | typ | error in that run |
+| conversion_time_cold_high_code4 (project, stretch) | 220 us or less | 227.36 us | slow | missed, gates nothing |
+| conversion_time_trimmed (project) | 220 us or less | 207.3 us in 5 of 6 runs | fast, 1.32 V | error in that run |
 | cold_start | 1 count or less | 1 count | fast, 2.0 pF | met |
 | supply_current | 0.25 uA or less | 0.2387 uA | typ | met |
 | standby_current | 500 nA or less | 86.9 nA | fast, 125 C | met, stretch 100 nA met too |
 | rail_leakage (project) | 5 nA or less | 3.94 nA | fast, code 0, rail at 1.32 V | met |
 | one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ, code 15 | met |
 | capture_margin (project) | 1 ns or more | 288.4 ns | slow | met |
-| capture_setup (project) | 1 ns or more | 1.74 ns | fast | met |
+| capture_setup (project) | 1 ns or more | 1.81 ns | fast | met |
 | arbiter_decisions, arbiter_half_step (project) | 0 races | 0 races | every corner | met |
-| chain_k (project) | 16.4 to 28.8 counts/pF | 19.99 to 26.90 | slow, fast | met |
+| chain_k (project) | 16.4 to 28.8 counts/pF | 19.98 to 26.89 | slow, fast | met |
 | trim_separation (project) | 6 counts or more | 10 counts | typ | met |
-| offset_sigma (project) | 15 mV or less | 11.95 mV over 27 samples; 3 of 30 stop | typ | open |
+| offset_sigma (project) | 15 mV or less | 11.69 mV over 30 samples | typ | met |
 | cint_group_mismatch (project) | within 20 fF, 3 sigma | -7.20 fF | typ | met |
-| core_counts_per_250ff (extracted core) | 4 or more | 5 counts (7 at fast) | slow, and typ at 5.0 pF | met |
+| sequence_checks, logic_reset | 0 | 0 | | met |
+| core_counts_per_250ff (filtamp_core) | 4 or more | 5 counts | slow, 2.0 pF | met; DRC, LVS and pex pass, area 5545 um2 |
 | model, mismatch, trim_code, logic_bench and flow rows | | not built | | open |
 
 The trim picks code 3 at typ, 4 at fast and 2 at slow, with 10 counts of
-separation at typ. The external count against the sensor capacitance in
-[doc/plots/counts.png](doc/plots/counts.png), drawn by
+separation at typ. The external count against the sensor
+capacitance in [doc/plots/counts.png](doc/plots/counts.png), drawn by
 `doc/plots/plot_counts.py`, is still that of the schematic core of commit
-6bcdb12. The drawn core is in
-[doc/plots/layout.png](doc/plots/layout.png), drawn by
-`doc/plots/plot_layout.py`. The crossings in
-[doc/crossings.rst](doc/crossings.rst) are those of an earlier schematic
-and were not rerun on the extracted core.
+6bcdb12. The drawn core is in [doc/plots/layout.png](doc/plots/layout.png),
+drawn by `doc/plots/plot_layout.py`. The crossings in
+[doc/crossings.rst](doc/crossings.rst) come from one run of `make
+crossings` on the extracted core (commit 46eb429); one row misses there,
+one_count_leakage at ff, 125 C, 1.08 V (0.259 nA).
 
 ## Use
 
@@ -112,8 +111,8 @@ resistor under 100 MOhm, nan or inf is refused with an error.
 
 The run prints a line at each phase of the conversion and keeps its files in
 a new numbered folder under build/convert (run_001, run_002 and so on). At
-its defaults it reads 96 and 95 counts (3.537 pF) and took 474 s of CPU in
-the clean-clone run of 0db4e68, with the cores shared. A run
+its defaults it reads 96 and 95 counts (3.537 pF) and took 474 s of CPU on
+commit 7ba1aef, with six other runs on the machine. A run
 that ngspice stops prints `stopped`, the phase and ngspice's own error line,
 and exits with an error, with no later phase.
 
