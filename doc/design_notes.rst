@@ -1104,7 +1104,9 @@ and the previous clean-clone run had passed it.
 pacer while the shifter's output disagrees with its input, and for about
 2 ns after. It opens twice a count, when ``lost`` rises and when the clear
 drops it. With it the stopped deck (a copy of the run folder with the new
-window put in) ran through the whole conversion. The macro decks
+window put in) ran through the whole conversion: 165 and 113 counts and
+207.89 us, the counts and time of the same reading in the clean-clone run
+of 0db4e68. The macro decks
 (``benches/macro.spice``) instantiate it, and only they: with it in the
 offset deck as well, ``signoff sim signoff/filtamp.toml offset --corner typ
 --samples 30`` stopped in sample 5 at 1.300 us, 4 ns after a falling
