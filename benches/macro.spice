@@ -68,4 +68,5 @@ Xwindow xanalog.xcore.launch_b avdd xanalog.xcore.out_s xanalog.xcore.vs
 + xanalog.xcore.xarb_qs xanalog.xcore.xarb_qr race_window
 
 * Step cap while the level shifter flips
-Xshiftwin xanalog.lost finish xanalog.vlow avdd shift_window
+Xshiftwin xanalog.lost finish xanalog.vlow avdd xanalog.xshift.left xanalog.xshift.right
++ shift_window

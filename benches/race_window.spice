@@ -79,13 +79,22 @@ Cquad    quad  0 1f
 * disagrees with its input, and for about 2 ns after, with the same pacer
 * as the race window. Only the macro decks use it: in the offset deck it
 * moved the steps so that another sample stopped (section 2.21).
-.subckt shift_window in out vlow avdd
+* At power-up the shifter's latch (left, right) starts between the rails
+* and flips slowly while V_low rises, with its input and output both low;
+* a cold-start reading stopped there at typ, 2.0 pF, 2.1 us (section
+* 2.22). The window is therefore also open while either latch node sits
+* between 10 % and 90 % of the supply.
+.subckt shift_window in out vlow avdd left right
 .param race_step=0.5n
 Bin      high_in  0 v = 1 / (1 + exp(-(v(in) - v(vlow)/2) / 0.02))
 Bout     high_out 0 v = 1 / (1 + exp(-(v(out) - v(avdd)/2) / 0.02))
 Bdiffer  differ   0 v = (v(high_in) + v(high_out) - 2 * v(high_in) * v(high_out))
 +                     / (1 + exp(-(v(avdd) - 0.9) / 0.02)) / (1 + exp(-(v(vlow) - 0.3) / 0.02))
-Rhold    differ   held 1k
+Bmid     mid      0 v = (1 - (1 - 1 / (1 + exp(-(v(left) - 0.1*v(avdd)) / 0.01)) / (1 + exp(-(0.9*v(avdd) - v(left)) / 0.01)))
++                       * (1 - 1 / (1 + exp(-(v(right) - 0.1*v(avdd)) / 0.01)) / (1 + exp(-(0.9*v(avdd) - v(right)) / 0.01))))
++                     / (1 + exp(-(v(avdd) - 0.9) / 0.02))
+Bopen    open     0 v = 1 - (1 - v(differ)) * (1 - v(mid))
+Rhold    open     held 1k
 Chold    held     0    2p
 Bpacer   pace     0 v = 0.1 / (1 + exp(-(v(held) - 0.2) / 0.01)) * sin(2 * pi * time / (3 * race_step))
 Cpacer   pace     0 1f

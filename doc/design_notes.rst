@@ -1118,3 +1118,34 @@ one sample to another says that the near-tie decks still depend on where
 the steps fall, as section 2.19 found; the cause of the sample-5 stop was
 not looked for. ``make convert`` with the macro window read 96 and 95
 counts in 474 s of CPU, as before.
+
+2.22 The level shifter's latch at power-up
+------------------------------------------
+
+The clean-clone run of ``.ci/run`` on commit 20db715 took 110.8 minutes.
+``signoff/filtamp_core.toml`` ended SIGNOFF PASS; ``signoff/filtamp.toml``
+failed on one reading: the cold-start bench at typ, 2.0 pF, stopped with
+"timestep too small" (cause unrecorded) at 2.099 us, before the first
+conversion had started. Every accuracy reading ran through, the slow,
+1.32 V one of section 2.21 included (165 and 113 counts, 207.89 us). A copy
+of the run folder stopped at the same point, and again with every node
+saved. At power-up the level shifter's latch comes up between the rails
+and in the wrong state (``left`` 0.71 V, ``right`` 1.13 V at 1.93 us, with
+``lost`` and ``finish`` both low), and it flips only when V_low, still
+rising through its filter, reaches about 0.42 V and the inverter that
+drives the right-hand stack turns it on. ``right`` fell from 0.99 to 0.85 V
+over the last three 10 ns steps before the stop. The level-shifter window
+of section 2.21 stayed shut, since it opens only where the shifter's output
+disagrees with its input, and both were low.
+
+The window now also opens while either latch node sits between 10 % and
+90 % of the supply (``shift_window`` takes the two latch nodes). The copy
+of the stopped deck with the new window ran through the power-up: the
+window is open from 0.5 to 2.15 us, the latch settles at 2.12 us, and
+those 1.7 us take about 5250 steps, about 15 s of CPU more per macro run.
+``finish`` stays low throughout, as it did before, so the macro's
+behaviour in these benches is unchanged: there the latch has settled
+long before the first count ends. A shifter that starts in the wrong state
+would raise ``finish`` only if ``left`` fell low enough, which it did not
+in this run; that was read at typ only. Giving the latch a defined start
+state (a power-up reset of the shifter) is not made.
