@@ -1149,3 +1149,12 @@ long before the first count ends. A shifter that starts in the wrong state
 would raise ``finish`` only if ``left`` fell low enough, which it did not
 in this run; that was read at typ only. Giving the latch a defined start
 state (a power-up reset of the shifter) is not made.
+
+The clean-clone run of ``.ci/run`` on commit f00a0cc, with the window, was
+green in 123.0 minutes: ``signoff/filtamp_core.toml`` SIGNOFF PASS and
+``signoff/filtamp.toml`` SIGNOFF OPEN, with every cold-start reading run
+(worst 1 count, fast, 2.0 pF), the accuracy readings unchanged (the slow,
+1.32 V one 165 and 113 counts, 207.89 us) and ``make convert`` at 96 and 95
+counts. It took 12.2 minutes longer than the run of 20db715, which had
+stopped one reading early; how much of that the window's extra steps cost
+was not measured apart.

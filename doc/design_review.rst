@@ -424,11 +424,13 @@ with saved waveforms. The findings and their cover are listed below.
        now holds it near 30 ps, which ran the three offset samples that
        stopped. The chain deck steps at up to 2 ns outside the windows,
        which ran the chain_load fault at slow (section 2.20).
-     - In the clean-clone run of eea59f6: every macro and block row with
-       a figure at every corner but for the accuracy bench's 5.0 pF reading
-       at slow, 1.32 V, which stopped in the level shifter's flip and got
-       a step window of its own after that run (design notes, section
-       2.21); all 30 offset samples; the chain_load fault caught.
+     - In the clean-clone run of f00a0cc: every macro and block row with
+       a figure at every corner, all 30 offset samples, the chain_load
+       fault caught. The two stops met on the way, the accuracy bench's
+       5.0 pF reading at slow, 1.32 V (run of eea59f6) and the cold-start
+       reading at typ, 2.0 pF (run of 20db715), both in the level
+       shifter, got a step window of their own (design notes, sections
+       2.21 and 2.22).
    * - E2
      - Near-tie decisions depended on the time step.
      - serious

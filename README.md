@@ -24,7 +24,7 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-eea59f6, whose sign-off tables and values are kept, as `make results` writes
+f00a0cc, whose sign-off tables and values are kept, as `make results` writes
 them, in [doc/results/filtamp.md](doc/results/filtamp.md) and
 [doc/results/filtamp_core.md](doc/results/filtamp_core.md), with the values
 beside them. Every macro and core figure comes from the extracted drawn
@@ -32,21 +32,19 @@ core, with the V_low filter, the C_int array and the level shifter as
 schematics. No figure comes from the model, which is not built yet. The
 reading uses C_c 0.11 pF.
 
-That run was not green. It took 108.8 minutes (6525 s) on 8 cores, far over
-the 30-minute aim. signoff/filtamp_core.toml ended SIGNOFF PASS. The check
-of signoff/filtamp.toml ended SIGNOFF FAIL on one conversion: the accuracy
-bench's 5.0 pF reading at slow and 1.32 V stopped with "timestep too small"
-at the end of its external count, so error_after_trim,
-conversion_time_trimmed and conversion_time_cold_high have no figure at
-slow and 1.32 V. Every other item passed or was on the open list, all 30
-offset samples ran, and the three planted faults were caught. The stop sat
-in the level shifter's slow flip after the race window had closed (Filtamp
-design notes, section 2.21), and the macro decks now give the shifter a
-step window of its own (commits 7ba1aef and cb658f8). That fix was checked by a hand run of the
-stopped deck, which ran through, and by single benches; it has not been
-through a whole clean-clone run. A typical conversion costs about 474 s of
-CPU (`make convert` at its defaults, with six other runs on the machine),
-against an aim of 100 s.
+That run was green. It took 123.0 minutes (7378 s wall, 852.5 CPU-minutes)
+on 8 cores, four times the 30-minute aim. signoff/filtamp_core.toml ended
+SIGNOFF PASS and signoff/filtamp.toml ended SIGNOFF OPEN: every row with a
+bench met, at every corner, and every open row is on the list of open
+items. All 30 offset samples ran, and the four planted faults (three of the
+macro, one of the layout) were caught. The CPU time of one run of each
+bench, read from the process table every 15 s during that run (so under a
+load of up to 20 runs on the 8 cores), was at most: a cold-start run (two
+conversions) 1409 s, one accuracy conversion 967 s, a sensitivity run
+1018 s, a top run 972 s, a core run 557 s, a standby run 146 s, a chain run
+129 s, an arbiter run 97 s, an offset sample 37 s, a leakage run 4 s. The
+`make convert` of that run read 96 and 95 counts (3.537 pF) in 566 s of
+CPU, against an aim of 100 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -54,11 +52,11 @@ against an aim of 100 s.
 | function | 4 to 6 pF | 4.520 to 5.470 pF | slow, fast | met |
 | counts_per_250ff | 4 or more | 5 counts | slow, 2.0 pF | met |
 | counts_per_250ff_supply (project) | 4 or more | 5 counts | 1.08 V | met |
-| error_after_trim | within 250 fF | -40.7 to +43.6 fF in 5 of 6 runs; no figure at slow, 1.32 V | typ 1.08 V 3.5 pF, slow 1.08 V 3.5 pF | error in that run |
+| error_after_trim | within 250 fF | -40.7 to +43.6 fF | typ 1.08 V 3.5 pF, slow 1.08 V 3.5 pF | met, stretch 125 fF met too |
 | conversion_time, 5.0 pF, code 4 | 220 us or less | 207.3 us | fast | met |
-| conversion_time_cold_high (project), trimmed code, -40 C, 1.32 V | 220 us or less | 204.94 us (typ, code 3), 200.22 us (fast, code 4); no figure at slow | typ | error in that run |
+| conversion_time_cold_high (project), trimmed code, -40 C, 1.32 V | 220 us or less | 207.89 us (code 2) | slow | met |
 | conversion_time_cold_high_code4 (project, stretch) | 220 us or less | 227.36 us | slow | missed, gates nothing |
-| conversion_time_trimmed (project) | 220 us or less | 207.3 us in 5 of 6 runs | fast, 1.32 V | error in that run |
+| conversion_time_trimmed (project) | 220 us or less | 207.89 us | slow, 1.32 V | met |
 | cold_start | 1 count or less | 1 count | fast, 2.0 pF | met |
 | supply_current | 0.25 uA or less | 0.2387 uA | typ | met |
 | standby_current | 500 nA or less | 86.9 nA | fast, 125 C | met, stretch 100 nA met too |
@@ -111,8 +109,8 @@ resistor under 100 MOhm, nan or inf is refused with an error.
 
 The run prints a line at each phase of the conversion and keeps its files in
 a new numbered folder under build/convert (run_001, run_002 and so on). At
-its defaults it reads 96 and 95 counts (3.537 pF) and took 474 s of CPU on
-commit 7ba1aef, with six other runs on the machine. A run
+its defaults it reads 96 and 95 counts (3.537 pF) and took 566 s of CPU in
+the clean-clone run of f00a0cc, beside the sign-off runs. A run
 that ngspice stops prints `stopped`, the phase and ngspice's own error line,
 and exits with an error, with no later phase.
 
