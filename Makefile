@@ -7,19 +7,23 @@ CODE    ?= 3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/py
 
-.PHONY: all convert convert-check test unit signoff pending crossings results clean
+.PHONY: all convert convert-check trim model-params test unit signoff pending crossings results clean
 
 all: seq-vvp layout
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ---------------------------------------------------------------------------
 # One conversion at typical on the extracted core
 # ---------------------------------------------------------------------------
 # Each value is joined to its option with =, so that a negative OFFSET is not
 # read as an option.
-CONVERT_ARGS = --cext=$(CEXT) --code=$(CODE) $(if $(OFFSET),--offset=$(OFFSET)) $(if $(RLEAK),--rleak=$(RLEAK))
+# A trim file (TRIM=build/trim/trim.txt, from make trim) sets the code and the
+# offset in place of CODE and OFFSET.
+CONVERT_ARGS = --cext=$(CEXT) --code=$(CODE) $(if $(OFFSET),--offset=$(OFFSET)) $(if $(RLEAK),--rleak=$(RLEAK)) \
+               $(if $(TRIM),--trim=$(TRIM))
 CORE_SCHEMATIC := spice/filtamp_core.spice spice/delay_chain.spice spice/arbiter.spice spice/pin_gates.spice
 
 convert: seq-vvp build/extracted/filtamp_core.spice
@@ -30,6 +34,52 @@ convert-check:
 
 build/extracted/filtamp_core.spice: build/gds/filtamp_core.gds $(CORE_SCHEMATIC) signoff/filtamp_core.toml
 	$(SIGNOFF) extract signoff/filtamp_core.toml filtamp_core
+
+# ---------------------------------------------------------------------------
+# Production trim against the model
+# ---------------------------------------------------------------------------
+# The model's parameters at the typical corner come from the model bench's
+# block benches. make model-params runs that bench alone, transistor
+# conversions included, and a sign-off run leaves the same file.
+MODEL_PARAMS ?= build/model-params/spec/model/typ/model.params
+
+model-params: seq-vvp build/extracted/filtamp_core.spice
+	$(SIGNOFF) sim signoff/filtamp.toml model --corner typ --out build/model-params
+
+trim:
+	@test -f $(MODEL_PARAMS) || { echo "error: $(MODEL_PARAMS) is missing; run make model-params" >&2; exit 1; }
+	$(PYTHON) -m filtamp.production_trim --params $(MODEL_PARAMS) --out build/trim/trim.txt
+
+# ---------------------------------------------------------------------------
+# Long records by the model
+# ---------------------------------------------------------------------------
+# Model parameters of each process corner at the trim point (27 C, 1.2 V)
+# and at both supply ends of its temperature, from the model bench's block
+# benches alone. Each record is kept in doc/records with the command that
+# made it, failures too.
+MODEL_CORNERS := build/model-corners
+MODEL_CORNER_RUNS := typ:vdd=1.08,1.2,1.32 slow:vdd=1.08,1.32 fast:vdd=1.08,1.32 \
+                     slow-trim:temp=27:vdd=1.2 fast-trim:temp=27:vdd=1.2
+
+.PHONY: model-corners linearity pin-leakage
+
+model-corners: seq-vvp build/extracted/filtamp_core.spice
+	@rm -rf $(MODEL_CORNERS); mkdir -p $(MODEL_CORNERS); \
+	for run in $(MODEL_CORNER_RUNS); do \
+	  name=$${run%%:*}; corner=$${name%-trim}; at=$$(echo $${run#*:} | sed 's/:/ --at /g'); \
+	  { FILTAMP_PARAMS_ONLY=1 $(SIGNOFF) sim signoff/filtamp.toml model --corner $$corner --at $$at \
+	      --out $(MODEL_CORNERS)/$$name > $(MODEL_CORNERS)/$$name.txt 2>&1; \
+	    echo $$? > $(MODEL_CORNERS)/$$name.status; } & \
+	done; wait; status=0; \
+	for run in $(MODEL_CORNER_RUNS); do \
+	  name=$${run%%:*}; cat $(MODEL_CORNERS)/$$name.txt; \
+	  test "$$(cat $(MODEL_CORNERS)/$$name.status)" = 0 || status=1; \
+	done; exit $$status
+
+linearity pin-leakage:
+	@mkdir -p doc/records
+	@{ echo "$$ make $@"; $(PYTHON) -m filtamp.records $@ --params $(MODEL_CORNERS) --out doc/records/$@.csv; } \
+	  > doc/records/$@.txt 2>&1; status=$$?; cat doc/records/$@.txt; exit $$status
 
 # unit tests, both Yosys readers, then sign-off of every configuration
 # (the sequencer testbench is the logic bench of signoff/filtamp.toml)

@@ -170,5 +170,15 @@ echo "vend_mv = $&vend_mv"
 echo "k_per_pf = $&k_per_pf"
 echo "delay_ns = $&delay_ns"
 echo "delay_vdd_ns = $&delay_vdd_ns"
+
+* charge per cycle and its levels, for the model
+let q_start_fc = q_start * 1e15
+let q_stop_fc  = q_stop * 1e15
+let q_dbl_fc   = -q_dbl / 3 * 1e15
+echo "q_start_fc = $&q_start_fc"
+echo "q_stop_fc = $&q_stop_fc"
+echo "q_dbl_fc = $&q_dbl_fc"
+echo "v_start = $&v_start"
+echo "v_stop = $&v_stop"
 .endc
 .end

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# seq.mk    Sequencer co-simulation image and testbench
+# seq.mk    Sequencer co-simulation image and testbenches
 # ---------------------------------------------------------------------------
 # Run from the project root: make -f mk/seq.mk seq-test
 
@@ -9,6 +9,9 @@ VVP        ?= vvp
 SEQ_BUILD  := build/seq
 SEQ_RTL    := rtl/filtamp_seq.sv
 SEQ_TB     := tests/seq/filtamp_seq_tb.sv
+MODEL_TB   := tests/seq/filtamp_model_tb.sv
+MODEL_RNM  := model/filtamp_analog_model.sv
+MODEL_PAR  ?= tests/cases/model/typ.params
 
 .PHONY: seq-vvp seq-test seq-read
 
@@ -22,14 +25,21 @@ $(SEQ_BUILD)/filtamp_seq.vvp: $(SEQ_RTL)
 	$(IVERILOG) -g2012 -Wall -s filtamp_seq -o $@ $(SEQ_RTL)
 
 # ---------------------------------------------------------------------------
-# Self-checking testbench
+# Self-checking testbenches
 # ---------------------------------------------------------------------------
+# The race model testbench runs first, then the one around the real-number
+# model of the analog top.
 $(SEQ_BUILD)/filtamp_seq_tb.vvp: $(SEQ_RTL) $(SEQ_TB)
 	@mkdir -p $(SEQ_BUILD)
 	$(IVERILOG) -g2012 -Wall -s filtamp_seq_tb -o $@ $(SEQ_RTL) $(SEQ_TB)
 
-seq-test: $(SEQ_BUILD)/filtamp_seq_tb.vvp
-	$(VVP) -n $<
+$(SEQ_BUILD)/filtamp_model_tb.vvp: $(SEQ_RTL) $(MODEL_RNM) $(MODEL_TB)
+	@mkdir -p $(SEQ_BUILD)
+	$(IVERILOG) -g2012 -Wall -s filtamp_model_tb -o $@ $(SEQ_RTL) $(MODEL_RNM) $(MODEL_TB)
+
+seq-test: $(SEQ_BUILD)/filtamp_seq_tb.vvp $(SEQ_BUILD)/filtamp_model_tb.vvp $(MODEL_PAR)
+	$(VVP) -n $(SEQ_BUILD)/filtamp_seq_tb.vvp
+	$(VVP) -n $(SEQ_BUILD)/filtamp_model_tb.vvp +params=$(MODEL_PAR)
 
 # ---------------------------------------------------------------------------
 # Both Yosys front ends

@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import conversion, design, reading
+from . import conversion, design, reading, trim
 
 MAX_OFFSET_PF = 1.0
 LEAK_RANGE_OHM = (1e8, 1e15)
@@ -61,7 +61,7 @@ def joined(argv):
     argv, out = list(argv), []
     while argv:
         word = argv.pop(0)
-        if word in ("--cext", "--code", "--offset", "--rleak", "--out") and argv:
+        if word in ("--cext", "--code", "--offset", "--rleak", "--trim", "--out") and argv:
             word = f"{word}={argv.pop(0)}"
         out.append(word)
     return out
@@ -134,6 +134,7 @@ def arguments():
     parser.add_argument("--code", type=int, default=3, help="trim code, 0 to 15 (default 3)")
     parser.add_argument("--offset", help="stored residual offset of the trim, as CEXT (-0.02, -20f)")
     parser.add_argument("--rleak", help="leakage resistor from the pin to ground (1G, 1e9)")
+    parser.add_argument("--trim", help="trim file of make trim, which sets the code and the offset")
     parser.add_argument("--out", default="build/convert", help="folder that holds the numbered run folders")
     parser.add_argument("--check", action="store_true", help="check the inputs and stop")
     return parser
@@ -160,8 +161,13 @@ def report(cext, offset, rleak, code, result, cpu):
 def main(argv=None):
     args = arguments().parse_args(joined(sys.argv[1:] if argv is None else argv))
     try:
+        if args.trim:
+            if args.offset is not None:
+                raise ValueError("give the offset by OFFSET or by the trim file, not both")
+            args.code, stored = trim.load(args.trim)
+            args.offset = f"{stored * 1000}f"
         cext, offset, rleak = check(args)
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     if args.check:

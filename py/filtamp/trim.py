@@ -48,3 +48,38 @@ def separation(code, history):
         raise ValueError(f"code {code} was not converted")
     others = [gaps[one] - gaps[code] for one in (code - 1, code + 1) if one in gaps]
     return min(others) if others else None
+
+
+# ---------------------------------------------------------------------------
+# Trim file
+# ---------------------------------------------------------------------------
+# What production trim stores, and make convert reads
+TRIM_KEYS = ("code", "offset_ff")
+
+
+def save(path, code, offset_pf, note):
+    reading.code_pf(code)
+    lines = [f"# Filtamp production trim, {note}", f"code      = {code}", f"offset_ff = {offset_pf * 1000:.2f}"]
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def load(path):
+    """The stored code and residual offset in pF."""
+    found = {}
+    with open(path) as source:
+        for number, line in enumerate(source, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            name, equals, value = line.partition("=")
+            name = name.strip()
+            if not equals or name not in TRIM_KEYS or name in found:
+                raise ValueError(f"{path}:{number}: unreadable line {line.strip()!r}")
+            try:
+                found[name] = int(value) if name == "code" else float(value)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {value.strip()!r} is not a number") from None
+    if missing := [name for name in TRIM_KEYS if name not in found]:
+        raise ValueError(f"{path} has no {', '.join(missing)}")
+    reading.code_pf(found["code"])
+    return found["code"], found["offset_ff"] / 1000
