@@ -148,3 +148,79 @@ the internal count, so code 3 balances the trim's 3.5 pF and its neighbours
 lie several counts away. Both lengthen the conversion. It also raises the untrimmed reading of the top testbench,
 which must stay within 4 to 6 pF. With 0.5 pF that reading was 6.07 pF at
 the fast corner (bcs MIM). Every macro testbench loads ``dp`` with 0.3 pF.
+
+4.4 Production trim
+-------------------
+
+``make trim`` runs the production trim against the real-number model at
+27 C and 1.2 V. It applies 3.5 pF, walks the codes from 3 towards the
+balance, and writes the best code and its residual offset to
+``build/trim/trim.txt``, which ``make convert TRIM=build/trim/trim.txt``
+reads in place of ``CODE`` and ``OFFSET``. The model's parameters come from
+the block benches of the typical corner (``make model-params``, or the
+model bench of the last sign-off run). The trim prints a warning when the
+next code lies within 6 counts of the best one, since a model within 2
+counts of the transistors could then pick the other code.
+
+5. Real-number model
+====================
+
+``model/filtamp_analog_model.sv`` is a timed, real-number SystemVerilog
+model of ``filtamp_analog`` with the same ports. The analog pins carry reals
+(``dp`` carries the capacitance on the pin). On each launch the selected
+rail wins the race while it lies above the decision level, and then drops
+by the charge of one cycle divided by its capacitance:
+
+    V(n+1) = V(n) - Q(V(n)) / C,   won while V(n) > V_low + offset + sag_c / C
+
+Q(V) is the charge per cycle with the rail leakage over the whole 590 ns
+period, linear between five rail levels from the supply to 30 mV above
+V_low. C is the pin's capacitance plus the rail's own (``c_common_ext``) in
+the external count, and C(code) of the array plus the rail's own
+(``c_common_int``) in the internal count. V_low follows ``vlow_in`` through
+the filter, less its droop while counting. ``rleak`` (a plusarg) drains the
+pin between launches in the external count.
+
+Every parameter comes from block benches at the same corner, run by the
+model bench through the sign-off header and netlist on the extracted core.
+The table below lists them.
+
+=======================  ============================================  =====================
+Parameter                Meaning                                       Bench
+=======================  ============================================  =====================
+q_level0 to 4            charge per cycle at the five levels           charge
+v_level0 to 4            the five rail levels                          charge
+dbl_ratio                double-range over single-range charge         charge
+delay                    launch to chain output near V_low             charge
+c_common_ext             rail capacitance beside the pin               rail, external count
+c_common_int             rail capacitance beside the array             rail, internal count
+c_int_base               array base with its pad twin                  cint_mismatch
+c_group0 to 3            array groups of 1, 2, 4 and 8 units           cint_mismatch
+offset, sag_c            decision level above V_low, and its 1/C part  rail, both counts
+droop                    V_low droop while counting                    rail, both counts
+tau_filter               V_low filter time constant, 1 us              design value
+=======================  ============================================  =====================
+
+The decision level lies about 14 mV below V_low at typ, because the
+reference rail sags during each race more than the sense rail does, and it
+holds the arbiter's offset. The rail bench reads it directly, with a real
+capacitor on the counted pin.
+
+8. Double range
+===============
+
+The ``dbl`` input switches a second chain pair onto both rails, which
+draws 1.62 times the single range's charge per cycle at typ (chain
+bench). The 4 to 10 pF range has no bench, trim at 7 pF or row yet, and
+its figures are not characterised. The model scales the charge per cycle
+by ``dbl_ratio`` and is not compared with the transistors there.
+
+9. Sequencer implementation
+===========================
+
+``flow/run_flow.sh`` takes ``filtamp_seq`` through the kit's stock OpenROAD
+flow (synthesis, placement, clock tree, routing), times the routed design
+at the slow and fast Liberty corners with a 5 % derate, and reports the
+figures in section 10. The current is an estimate from OpenSTA's power
+report at the typical corner, with 0.2 transitions a cycle on each register
+output.

@@ -1158,3 +1158,68 @@ green in 123.0 minutes: ``signoff/filtamp_core.toml`` SIGNOFF PASS and
 counts. It took 12.2 minutes longer than the run of 20db715, which had
 stopped one reading early; how much of that the window's extra steps cost
 was not measured apart.
+
+3. Model
+========
+
+3.1 The decision level lies below V_low
+---------------------------------------
+
+The chain bench's k takes the count to end where the rail meets the mean
+V_low behind the reference chain (734.3 mV at typ). A model built on that
+level read 5.0 pF as 127 counts at typ, where the transistors read 132
+(the top bench, code 4). The race is in fact lost some 14 mV lower: the
+reference chain runs from its small rail ``vr`` behind a copy of the ext
+gate, and that rail sags during each race far more than a sense rail of
+several pF does. The rail bench (``benches/rail.sp``) therefore starts a
+counted pin 60 mV above V_low with a real capacitor and reads the rail at
+the last race won and the first race lost. At typ the decision level is
+720.3, 718.3 and 720.2 mV at 2.0, 3.5 and 5.0 pF, and 721.4 mV in the
+internal count at code 3 (``signoff sim signoff/filtamp.toml trim --corner
+typ``). The spread is within half a cycle's drop, so the level's 1/C term
+(``sag_c``) is small, under 1 mV over the range. The arbiter's offset is
+part of this level, so the model takes its offset from the rail bench and
+not from the offset bench, whose deck does not run at slow (its
+operating point stops with "timestep too small" there).
+
+The same bench gives the rail's own capacitance from its drop per cycle
+and the charge per cycle at the same level, so the charge per cycle and
+the rail capacitance come from one measurement and a common error in the
+charge cancels. At typ it reads 0.101 pF beside the pin and its pad,
+against the 0.11 pF that the reading uses (datasheet, section 4.2), and
+0.074 pF beside the array at code 3.
+
+3.2 The charge per cycle bends at 125 C
+---------------------------------------
+
+With the charge per cycle linear between the chain bench's two levels the
+model read 66, 108 and 150 counts at fast against 71, 116 and 160 on the
+transistors (``signoff sim signoff/filtamp.toml model --corner fast``, run
+folder ``build/s_model_fast``). At 125 C the rail leakage rises steeply
+with the rail, so the charge per cycle is far from linear: 32.06 fC at
+1.32 V, 25.43 fC at 1.185 V and 21.88, 18.46 and 15.12 fC at the three
+lower levels, where a line through the ends gives 27.8 fC at 1.185 V. The
+charge bench (``benches/charge.sp``) now holds five cores, each with its
+pin at one level from the supply to 30 mV above V_low, and the model
+interpolates between them. The same figures then give 70, 114 and 158
+counts at fast.
+
+A first charge bench stepped one pin through the five levels. It read up
+to 16 % less charge in the two cycles after each step (21.3 fC at 1.2 V at
+typ against 25.35 fC on the chain bench), because nodes on the rail's off
+paths take many cycles to follow a step of the rail. Each level now has a
+core of its own.
+
+3.3 Parameters of a mismatch sample
+-----------------------------------
+
+A mismatch sample runs the chain bench, one rail run for each count (the
+external one at 3.5 pF) and the array bench. Its decision level comes from
+its own rail runs, so the arbiter's offset and the chains' mismatch are in
+it, and one level serves every capacitance (``sag_c`` of zero). The charge
+per cycle is taken linear between the chain bench's two levels, which at
+typ lies within 0.3 % of the five-level curve. The chain bench holds three
+cores, whose devices draw their own mismatch, so the charge at the supply
+and near V_low of one sample come from two different cores. The counts of
+both rows share that charge, so it mostly cancels in the ratio, but the
+sample is not one die in every respect.

@@ -34,17 +34,16 @@ module filtamp_analog_model (
   // -------------------------------------------------------------------------
   // Parameters of the corner
   // -------------------------------------------------------------------------
-  real q_high;          // charge per cycle at v_high, rail leakage over the period included
-  real v_high;
-  real q_low;           // the same near V_low
-  real v_low_level;
+  localparam int LEVELS = 5;
+
+  real q_level [LEVELS];  // charge per cycle, rail leakage over the period included
+  real v_level [LEVELS];  // at these rail levels, falling from the supply
   real dbl_ratio;       // double range charge over single range charge
   real c_common_ext;    // rail capacitance of the external count beside the pin
   real c_common_int;    // rail capacitance of the internal count beside the array
   real c_int_base;      // array at code 0, pad twin included
   real c_group [4];     // array groups of 1, 2, 4 and 8 units
-  real offset;          // decision offset of the sense chain against the reference
-  real sag_0;           // decision level above V_low and offset, rail of infinite capacitance
+  real offset;          // decision level above V_low, rail of infinite capacitance
   real sag_c;           // its part in 1/C
   real droop;           // V_low droop while counting
   real tau_filter;      // V_low filter time constant
@@ -62,6 +61,7 @@ module filtamp_analog_model (
     string line;
     string name;
     real   value;
+    int    level;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model parameter file %s can't be read", path);
@@ -71,10 +71,10 @@ module filtamp_analog_model (
       if (found == 0 || line.len() < 2 || line[0] == "#") continue;
       if ($sscanf(line, "%s = %f", name, value) != 2)
         $fatal(1, "unreadable line in %s: %s", path, line);
-      if (name == "q_high")        q_high = value;
-      else if (name == "v_high")        v_high = value;
-      else if (name == "q_low")         q_low = value;
-      else if (name == "v_low_level")   v_low_level = value;
+      if ($sscanf(name, "q_level%d", level) == 1 && level >= 0 && level < LEVELS)
+        q_level[level] = value;
+      else if ($sscanf(name, "v_level%d", level) == 1 && level >= 0 && level < LEVELS)
+        v_level[level] = value;
       else if (name == "dbl_ratio")     dbl_ratio = value;
       else if (name == "c_common_ext")  c_common_ext = value;
       else if (name == "c_common_int")  c_common_int = value;
@@ -84,7 +84,6 @@ module filtamp_analog_model (
       else if (name == "c_group2")      c_group[2] = value;
       else if (name == "c_group3")      c_group[3] = value;
       else if (name == "offset")        offset = value;
-      else if (name == "sag_0")         sag_0 = value;
       else if (name == "sag_c")         sag_c = value;
       else if (name == "droop")         droop = value;
       else if (name == "tau_filter")    tau_filter = value;
@@ -95,29 +94,40 @@ module filtamp_analog_model (
   endtask
 
   initial begin
-    q_high = -1.0; v_high = -1.0; q_low = -1.0; v_low_level = -1.0; dbl_ratio = -1.0;
+    foreach (q_level[level]) begin
+      q_level[level] = -1.0;
+      v_level[level] = -1.0;
+    end
+    dbl_ratio = -1.0;
     c_common_ext = -1.0; c_common_int = -1.0; c_int_base = -1.0;
     foreach (c_group[group]) c_group[group] = -1.0;
-    offset = 1e9; sag_0 = 1e9; sag_c = 1e9; droop = -1.0; tau_filter = -1.0; delay = -1.0;
+    offset = 1e9; sag_c = 1e9; droop = -1.0; tau_filter = -1.0; delay = -1.0;
     if (!$value$plusargs("params=%s", params_file)) params_file = "model.params";
     if (!$value$plusargs("rleak=%f", rleak)) rleak = 0.0;
     load(params_file);
 
-    missing = (q_high <= 0) + (v_high <= 0) + (q_low <= 0) + (v_low_level <= 0) + (dbl_ratio <= 0)
+    missing = (dbl_ratio <= 0)
             + (c_common_ext < 0) + (c_common_int < 0) + (c_int_base <= 0)
             + (c_group[0] <= 0) + (c_group[1] <= 0) + (c_group[2] <= 0) + (c_group[3] <= 0)
-            + (offset == 1e9) + (sag_0 == 1e9) + (sag_c == 1e9) + (droop < 0) + (tau_filter <= 0)
-            + (delay < 0) + (v_high <= v_low_level) + (rleak < 0);
+            + (offset == 1e9) + (sag_c == 1e9) + (droop < 0) + (tau_filter <= 0)
+            + (delay < 0) + (rleak < 0);
+    foreach (q_level[level])
+      missing += (q_level[level] <= 0) + (v_level[level] <= 0)
+               + (level > 0 && v_level[level] >= v_level[level > 0 ? level - 1 : 0]);
     if (missing != 0) $fatal(1, "%0d model parameters missing or out of range in %s", missing, params_file);
   end
 
   // -------------------------------------------------------------------------
   // Equations
   // -------------------------------------------------------------------------
-  // Charge per cycle taken from the sense rail, linear in the rail voltage
-  // through the two levels of the chain bench
+  // Charge per cycle taken from the sense rail, linear between the levels
+  // of the charge bench and along the end segments beyond them
   function automatic real charge(input real v);
-    charge = q_low + (q_high - q_low) * (v - v_low_level) / (v_high - v_low_level);
+    int segment;
+    segment = 0;
+    while (segment < LEVELS - 2 && v < v_level[segment + 1]) segment++;
+    charge = q_level[segment + 1] + (q_level[segment] - q_level[segment + 1])
+           * (v - v_level[segment + 1]) / (v_level[segment] - v_level[segment + 1]);
   endfunction
 
   function automatic real c_array(input logic [3:0] code);
@@ -126,11 +136,12 @@ module filtamp_analog_model (
       if (code[group]) c_array = c_array + c_group[group];
   endfunction
 
-  // Rail level under which the sense chain loses the race. The reference
-  // rail sags during a race more than a large sense rail does, so the level
-  // falls with 1/C of the counted rail.
+  // Rail level under which the sense chain loses the race, arbiter offset
+  // included. The reference rail sags during a race far more than a large
+  // sense rail does, so the level lies below V_low and moves with 1/C of the
+  // counted rail.
   function automatic real decision(input real v_low, input real c_rail);
-    decision = v_low + offset + sag_0 + sag_c / c_rail;
+    decision = v_low + offset + sag_c / c_rail;
   endfunction
 
   // -------------------------------------------------------------------------

@@ -12,7 +12,11 @@ from filtamp import model, production_trim, trim
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
-CHAIN = {"q_start_fc": 25.0, "q_stop_fc": 16.0, "q_dbl_fc": 40.0, "v_start": 1.2, "v_stop": 0.75, "delay_ns": 4.0}
+# 20 fC a volt through 16 fC at 0.75 V, so 25 fC at 1.2 V, and one level
+# (1.0 V) 1 fC above that line
+LEVELS = {"v_level0": 1.2, "v_level1": 1.1, "v_level2": 1.0, "v_level3": 0.9, "v_level4": 0.75,
+          "q_level0": 25.0, "q_level1": 23.0, "q_level2": 22.0, "q_level3": 19.0, "q_level4": 16.0,
+          "q_dbl_fc": 40.0, "delay_ns": 4.0}
 ARRAY = {"base_error_ff": 10.0, "group0_error_ff": 1.0, "group1_error_ff": -2.0, "group2_error_ff": 3.0,
          "group3_error_ff": -4.0}
 
@@ -27,17 +31,29 @@ def rail(c_rail, v_dec, v_mid=0.75, vlow_dec=0.735):
 # Parameters
 # ---------------------------------------------------------------------------
 
-def test_charge_is_linear_through_both_levels():
-    assert model.charge(1.2, CHAIN) == pytest.approx(25e-15)
-    assert model.charge(0.75, CHAIN) == pytest.approx(16e-15)
-    assert model.charge(0.975, CHAIN) == pytest.approx(20.5e-15)
+def test_charge_is_linear_between_levels_and_beyond_the_ends():
+    points = model.curve(LEVELS)
+    assert model.charge(1.2, points) == pytest.approx(25e-15)
+    assert model.charge(0.75, points) == pytest.approx(16e-15)
+    assert model.charge(1.0, points) == pytest.approx(22e-15)
+    assert model.charge(0.95, points) == pytest.approx(20.5e-15)
+    assert model.charge(0.70, points) == pytest.approx(16e-15 - 0.05 * 20e-15)
+    assert model.charge(1.25, points) == pytest.approx(26e-15)
+
+
+def test_curve_refuses_levels_out_of_order():
+    with pytest.raises(ValueError):
+        model.curve({**LEVELS, "v_level3": 1.05})
+    with pytest.raises(ValueError):
+        model.curve({key: value for key, value in LEVELS.items() if key != "q_level2"})
 
 
 def test_rail_capacitance_from_its_drop():
-    assert model.rail_capacitance(rail(5e-12, 0.72), CHAIN) == pytest.approx(5e-12)
-    assert model.rail_capacitance(rail(2.5e-12, 0.72, v_mid=0.8), CHAIN) == pytest.approx(2.5e-12)
+    points = model.curve(LEVELS)
+    assert model.rail_capacitance(rail(5e-12, 0.72), points) == pytest.approx(5e-12)
+    assert model.rail_capacitance(rail(2.5e-12, 0.72, v_mid=0.8), points) == pytest.approx(2.5e-12)
     with pytest.raises(ValueError):
-        model.rail_capacitance({**rail(5e-12, 0.72), "drop_mv": 0.0}, CHAIN)
+        model.rail_capacitance({**rail(5e-12, 0.72), "drop_mv": 0.0}, points)
 
 
 def test_fit_line_known_answer_in_either_order():
@@ -52,40 +68,42 @@ def test_parameters_known_answer():
     # rails of 2.4 and 5.4 pF outside the pin's 2.3 and 5.3 pF, and 3.9 pF at code 3
     rails = {2.0: rail(2.4e-12, 0.720 - 2e-3 * 1e-12 / 2.4e-12), 5.0: rail(5.4e-12, 0.720 - 2e-3 * 1e-12 / 5.4e-12)}
     inner = rail(3.9e-12 + 11e-15, 0.720 - 2e-3 * 1e-12 / (3.9e-12 + 11e-15))
-    values = model.parameters(CHAIN, -5.0, ARRAY, rails, inner, 0.75, 0.3, 3)
+    values = model.parameters(LEVELS, ARRAY, rails, inner, 0.75, 0.3, 3)
     assert values["c_common_ext"] == pytest.approx(0.1e-12)
     assert values["c_int_base"] == pytest.approx(2.31e-12)
     assert [values[f"c_group{group}"] for group in range(4)] == pytest.approx([0.501e-12, 0.998e-12, 2.003e-12,
                                                                                3.996e-12])
     # code 3 holds base, group 0 and group 1: 3.809 pF, so 0.102 pF is common
     assert values["c_common_int"] == pytest.approx(3.911e-12 - 3.809e-12)
-    assert values["offset"] == pytest.approx(-5e-3)
-    assert values["sag_0"] == pytest.approx(0.720 - 0.735 + 5e-3)
+    assert values["offset"] == pytest.approx(0.720 - 0.735)
     assert values["sag_c"] == pytest.approx(-2e-15)
     assert values["droop"] == pytest.approx(0.015)
     assert values["dbl_ratio"] == pytest.approx(1.6)
+    assert [values[f"v_level{level}"] for level in range(5)] == [1.2, 1.1, 1.0, 0.9, 0.75]
+    assert values["q_level2"] == pytest.approx(22e-15)
     assert values["delay"] == pytest.approx(4e-9)
 
 
 def test_parameters_one_level_without_a_slope():
     rails = {3.5: rail(3.9e-12, 0.722)}
-    values = model.parameters(CHAIN, 0.0, ARRAY, rails, rail(3.9e-12, 0.718), 0.75, 0.3, 3, sag_slope=False)
+    values = model.parameters(LEVELS, ARRAY, rails, rail(3.9e-12, 0.718), 0.75, 0.3, 3, sag_slope=False)
     assert values["sag_c"] == 0.0
-    assert values["sag_0"] == pytest.approx(0.720 - 0.735)
+    assert values["offset"] == pytest.approx(0.720 - 0.735)
 
 
 @pytest.mark.parametrize("broken", [
-    lambda chain, array: chain.pop("q_dbl_fc"),
-    lambda chain, array: chain.update(v_stop=1.3),
-    lambda chain, array: array.pop("group3_error_ff"),
-    lambda chain, array: array.update(base_error_ff=-3000.0),
+    lambda levels, array: levels.pop("q_dbl_fc"),
+    lambda levels, array: levels.update(v_level4=1.3),
+    lambda levels, array: levels.update(delay_ns=0.0),
+    lambda levels, array: array.pop("group3_error_ff"),
+    lambda levels, array: array.update(base_error_ff=-3000.0),
 ])
 def test_parameters_refuse_missing_or_disordered_figures(broken):
-    chain, array = dict(CHAIN), dict(ARRAY)
-    broken(chain, array)
+    levels, array = dict(LEVELS), dict(ARRAY)
+    broken(levels, array)
     rails = {2.0: rail(2.4e-12, 0.72), 5.0: rail(5.4e-12, 0.72)}
     with pytest.raises(ValueError):
-        model.parameters(chain, 0.0, array, rails, rail(3.9e-12, 0.72), 0.75, 0.3, 3)
+        model.parameters(levels, array, rails, rail(3.9e-12, 0.72), 0.75, 0.3, 3)
 
 
 def test_parameter_file_round_trip_and_garbled_lines(tmp_path):
@@ -105,7 +123,7 @@ def test_parameter_file_round_trip_and_garbled_lines(tmp_path):
 # ---------------------------------------------------------------------------
 # Model runs
 # ---------------------------------------------------------------------------
-# A charge of 10 fC a cycle at every level, no droop, offset or sag, and a
+# A charge of 10 fC a cycle at every level, no droop or sag, and a
 # decision level of 0.751 V: 4.5 pF on the pin with 0.5 pF beside it drops
 # 2 mV a cycle from 1.2 V, so 225 races are won, and code 3 (3.5 pF) with
 # 0.5 pF drops 2.5 mV a cycle, so 180 are won.
@@ -131,7 +149,7 @@ def test_model_count_saturates(image):
 
 def test_model_refuses_a_garbled_parameter_file(image, tmp_path):
     path = tmp_path / "garbled.params"
-    path.write_text((CASES / "constant_charge.params").read_text().replace("sag_0", "sag_zero"))
+    path.write_text((CASES / "constant_charge.params").read_text().replace("sag_c", "sag_zero"))
     with pytest.raises(RuntimeError):
         model.convert(image, path, 4.5, 3, 1.2)
     with pytest.raises(RuntimeError):
@@ -194,3 +212,13 @@ def test_worst_difference_either_count_and_order():
     assert model_bench.worst_difference([(98, 100, 100, 100)]) == 2
     with pytest.raises(ValueError):
         model_bench.worst_difference([])
+
+
+def test_levels_from_chain_are_linear_between_its_two_levels():
+    chain = {"q_start_fc": 25.0, "q_stop_fc": 16.0, "q_dbl_fc": 40.0, "v_start": 1.2, "v_stop": 0.8, "delay_ns": 4.0}
+    levels = model.levels_from_chain(chain)
+    assert [levels[f"v_level{level}"] for level in range(5)] == pytest.approx([1.2, 1.1, 1.0, 0.9, 0.8])
+    assert [levels[f"q_level{level}"] for level in range(5)] == pytest.approx([25.0, 22.75, 20.5, 18.25, 16.0])
+    assert model.charge(0.95, model.curve(levels)) == pytest.approx(19.375e-15)
+    with pytest.raises(ValueError):
+        model.levels_from_chain({key: value for key, value in chain.items() if key != "v_stop"})

@@ -26,6 +26,8 @@ def main():
     # Short benches of this sample: charge per cycle, the decision level of
     # each count (arbiter offset included), and the array's unit errors.
     # One rail run a count gives one decision level for every capacitance.
+    # The charge is taken linear between the chain bench's two levels, which
+    # at typ lies within 0.3 % of the model bench's five-level curve.
     jobs = {
         "chain": ("chain.sp", model_bench.CHAIN_FIGURES, None),
         "cint": ("cint_mismatch.sp", model_bench.CINT_FIGURES, None),
@@ -40,7 +42,7 @@ def main():
     for name, values in results.items():
         print(f"{name}: " + ", ".join(f"{key} {value:.6g}" for key, value in values.items()), flush=True)
 
-    values = model.parameters(results["chain"], 0.0, results["cint"], {TRIM_CEXT_PF: results["rail_ext"]},
+    values = model.parameters(model.levels_from_chain(results["chain"]), results["cint"], {TRIM_CEXT_PF: results["rail_ext"]},
                               results["rail_int"], vlow, design.PAD_PF, model_bench.CODE, sag_slope=False)
     params = folder / "model.params"
     model.write_parameters(params, values, f"mismatch sample, {vdd} V")

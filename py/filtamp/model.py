@@ -13,8 +13,10 @@ SOURCES = [ROOT / "rtl" / "filtamp_seq.sv", ROOT / "model" / "filtamp_analog_mod
            ROOT / "model" / "filtamp_model_run.sv"]
 
 # Order and units of the parameter file, as the model reads it
-NAMES = ("q_high", "v_high", "q_low", "v_low_level", "dbl_ratio", "c_common_ext", "c_common_int",
-         "c_int_base", "c_group0", "c_group1", "c_group2", "c_group3", "offset", "sag_0", "sag_c", "droop",
+LEVELS = 5
+NAMES = (*(f"q_level{level}" for level in range(LEVELS)), *(f"v_level{level}" for level in range(LEVELS)),
+         "dbl_ratio", "c_common_ext", "c_common_int",
+         "c_int_base", "c_group0", "c_group1", "c_group2", "c_group3", "offset", "sag_c", "droop",
          "tau_filter", "delay")
 
 # C_int array: the base with its pad twin, and groups of 1, 2, 4 and 8
@@ -31,17 +33,44 @@ TAU_FILTER = 1e-6
 # Parameters from the block benches
 # ---------------------------------------------------------------------------
 
-def charge(v, chain):
-    """Charge per cycle at rail level v, linear through the chain bench's two levels."""
-    slope = (chain["q_start_fc"] - chain["q_stop_fc"]) / (chain["v_start"] - chain["v_stop"])
-    return (chain["q_stop_fc"] + slope * (v - chain["v_stop"])) * 1e-15
+def curve(figures):
+    """(V, Q) pairs of the charge bench, rail levels falling, charge in C."""
+    try:
+        points = [(figures[f"v_level{level}"], figures[f"q_level{level}"] * 1e-15) for level in range(LEVELS)]
+    except KeyError as missing:
+        raise ValueError(f"the charge bench gave no {missing.args[0]}") from None
+    if any(v <= 0 or q <= 0 for v, q in points) or any(a[0] <= b[0] for a, b in zip(points, points[1:])):
+        raise ValueError("the charge bench's levels are out of order")
+    return points
 
 
-def rail_capacitance(rail, chain):
+def levels_from_chain(chain):
+    """Charge bench figures from the chain bench's two levels, linear between them."""
+    names = ("q_start_fc", "q_stop_fc", "q_dbl_fc", "v_start", "v_stop", "delay_ns")
+    if missing := [name for name in names if name not in chain]:
+        raise ValueError(f"the chain bench gave no {', '.join(missing)}")
+    levels = {"q_dbl_fc": chain["q_dbl_fc"], "delay_ns": chain["delay_ns"]}
+    for level in range(LEVELS):
+        share = level / (LEVELS - 1)
+        levels[f"v_level{level}"] = chain["v_start"] + share * (chain["v_stop"] - chain["v_start"])
+        levels[f"q_level{level}"] = chain["q_start_fc"] + share * (chain["q_stop_fc"] - chain["q_start_fc"])
+    return levels
+
+
+def charge(v, points):
+    """Charge per cycle at rail level v, linear between the levels and along the end segments beyond them."""
+    segment = 0
+    while segment < len(points) - 2 and v < points[segment + 1][0]:
+        segment += 1
+    (v_high, q_high), (v_low, q_low) = points[segment], points[segment + 1]
+    return q_low + (q_high - q_low) * (v - v_low) / (v_high - v_low)
+
+
+def rail_capacitance(rail, points):
     """Capacitance of the counted rail, from its drop per cycle and the charge per cycle."""
     if rail["drop_mv"] <= 0:
         raise ValueError(f"the rail bench dropped {rail['drop_mv']} mV a cycle")
-    return charge(rail["rail_mid"], chain) / (rail["drop_mv"] * 1e-3)
+    return charge(rail["rail_mid"], points) / (rail["drop_mv"] * 1e-3)
 
 
 def fit_line(points):
@@ -71,57 +100,54 @@ def array_capacitance(base, groups, code):
     return base + sum(groups[group] for group in range(4) if (code >> group) & 1)
 
 
-def parameters(chain, offset_mv, cint, rails_ext, rail_int, vlow, cpad_pf, code_int, sag_slope=True):
+def parameters(levels, cint, rails_ext, rail_int, vlow, cpad_pf, code_int, sag_slope=True):
     """The model's parameters of one corner.
 
-    chain: figures of the chain bench. offset_mv: the decision offset.
+    levels: figures of the charge bench.
     cint: the array's base and group errors in fF (cint_mismatch bench).
     rails_ext: {cext_pf: rail figures} of the external count, rail_int the
     rail figures of the internal count at code_int. With sag_slope false
     the decision level is taken as one level for every capacitance.
     """
-    for key in ("q_start_fc", "q_stop_fc", "q_dbl_fc", "v_start", "v_stop", "delay_ns"):
-        if key not in chain:
-            raise ValueError(f"the chain bench gave no {key}")
-    if not chain["v_start"] > chain["v_stop"] > 0 or not chain["q_start_fc"] > chain["q_stop_fc"] > 0:
-        raise ValueError("the chain bench's levels are out of order")
+    points = curve(levels)
+    for key in ("q_dbl_fc", "delay_ns"):
+        if key not in levels:
+            raise ValueError(f"the charge bench gave no {key}")
+    if levels["q_dbl_fc"] <= 0 or levels["delay_ns"] <= 0:
+        raise ValueError("the charge bench's double-range charge or delay is 0 or less")
     if not rails_ext:
         raise ValueError("the external count needs a rail run")
     if sag_slope and len(rails_ext) < 2:
         raise ValueError("the decision level's slope needs rail runs at two capacitances")
 
     c_int_base, c_group = array(cint)
-    offset = offset_mv * 1e-3
 
-    common_ext = [rail_capacitance(rail, chain) - (cext + cpad_pf) * 1e-12 for cext, rail in rails_ext.items()]
-    c_int = rail_capacitance(rail_int, chain)
+    common_ext = [rail_capacitance(rail, points) - (cext + cpad_pf) * 1e-12 for cext, rail in rails_ext.items()]
+    c_int = rail_capacitance(rail_int, points)
     common_int = c_int - array_capacitance(c_int_base, c_group, code_int)
 
-    # decision level above V_low and the offset, against 1/C of the rail
-    runs = [(rail_capacitance(rail, chain), rail) for rail in rails_ext.values()] + [(c_int, rail_int)]
-    levels = [(1 / c, rail["v_dec"] - rail["vlow_dec"] - offset) for c, rail in runs]
+    # decision level above V_low, arbiter offset included, against 1/C
+    runs = [(rail_capacitance(rail, points), rail) for rail in rails_ext.values()] + [(c_int, rail_int)]
+    decisions = [(1 / c, rail["v_dec"] - rail["vlow_dec"]) for c, rail in runs]
     if sag_slope:
-        sag_0, sag_c = fit_line(levels)
+        offset, sag_c = fit_line(decisions)
     else:
-        sag_0, sag_c = sum(level for _, level in levels) / len(levels), 0.0
+        offset, sag_c = sum(level for _, level in decisions) / len(decisions), 0.0
     droop = vlow - sum(rail["vlow_dec"] for _, rail in runs) / len(runs)
 
     return {
-        "q_high":       chain["q_start_fc"] * 1e-15,
-        "v_high":       chain["v_start"],
-        "q_low":        chain["q_stop_fc"] * 1e-15,
-        "v_low_level":  chain["v_stop"],
-        "dbl_ratio":    chain["q_dbl_fc"] / chain["q_start_fc"],
+        **{f"q_level{level}": q for level, (_, q) in enumerate(points)},
+        **{f"v_level{level}": v for level, (v, _) in enumerate(points)},
+        "dbl_ratio":    levels["q_dbl_fc"] * 1e-15 / points[0][1],
         "c_common_ext": sum(common_ext) / len(common_ext),
         "c_common_int": common_int,
         "c_int_base":   c_int_base,
         **{f"c_group{group}": c_group[group] for group in range(4)},
         "offset":       offset,
-        "sag_0":        sag_0,
         "sag_c":        sag_c,
         "droop":        droop,
         "tau_filter":   TAU_FILTER,
-        "delay":        chain["delay_ns"] * 1e-9,
+        "delay":        levels["delay_ns"] * 1e-9,
     }
 
 

@@ -12,6 +12,8 @@ POINTS_PF = (2.0, 3.5, 5.0)
 CODE = 3
 
 CHAIN_FIGURES = ("q_start_fc", "q_stop_fc", "q_dbl_fc", "v_start", "v_stop", "delay_ns")
+CHARGE_FIGURES = (*(f"{kind}_level{level}" for kind in ("q", "v") for level in range(model.LEVELS)),
+                  "q_dbl_fc", "delay_ns")
 RAIL_FIGURES = ("first_lost", "drop_mv", "rail_mid", "v_dec", "vlow_dec")
 CINT_FIGURES = ("base_error_ff", "group0_error_ff", "group1_error_ff", "group2_error_ff", "group3_error_ff")
 
@@ -43,8 +45,7 @@ def block_parameters(header, netlist, folder, vlow, workers=8):
         return conversion.run(folder / name, text, name=name, figures=figures)
 
     jobs = {
-        "chain": ("chain.sp", CHAIN_FIGURES, None),
-        "offset": ("offset.sp", ("offset_mv",), None),
+        "charge": ("charge.sp", CHARGE_FIGURES, None),
         "cint": ("cint_mismatch.sp", CINT_FIGURES, None),
         "rail_int": ("rail.sp", RAIL_FIGURES, {"ext": 0, "cext": "2.0p", **code_params(CODE)}),
     }
@@ -58,7 +59,7 @@ def block_parameters(header, netlist, folder, vlow, workers=8):
     for name, values in results.items():
         print(f"{name}: " + ", ".join(f"{key} {value:.6g}" for key, value in values.items()), flush=True)
     rails_ext = {cext: results[f"rail_ext_{cext:.1f}p"] for cext in POINTS_PF}
-    return model.parameters(results["chain"], results["offset"]["offset_mv"], results["cint"], rails_ext,
+    return model.parameters(results["charge"], results["cint"], rails_ext,
                             results["rail_int"], vlow, design.PAD_PF, CODE)
 
 
