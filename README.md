@@ -114,6 +114,22 @@ the clean-clone run of f00a0cc, beside the sign-off runs. A run
 that ngspice stops prints `stopped`, the phase and ngspice's own error line,
 and exits with an error, with no later phase.
 
+Production trim runs against the real-number model of the analog top
+(`model/filtamp_analog_model.sv`), whose parameters come from the block
+benches of the model bench at typical:
+
+```
+make model-params       # the model bench at typical, which writes the model's parameters
+make trim               # trim at 3.5 pF, 27 C and 1.2 V against the model (build/trim/trim.txt)
+make convert TRIM=build/trim/trim.txt CEXT=5p
+```
+
+`make model-corners` writes the model's parameters at every corner and
+supply end from the block benches alone, and `make linearity` and `make
+pin-leakage` then run the long records by the model into doc/records, with
+the command that made them. `make flow` takes the sequencer through the
+kit's stock OpenROAD flow (`flow/run_flow.sh`).
+
 `make test` needs the project's sign-off tool `signoff`, which judges every
 row of the specification over the corners. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -126,15 +142,18 @@ prints at the end.
 |---|---|
 | spice/ | one subcircuit a file: delay_chain, arbiter, pin_gates, filtamp_core, cint_array, vlow_filter, level_shift, filtamp_analog |
 | rtl/ | the sequencer filtamp_seq.sv |
+| model/ | the real-number model of filtamp_analog and its one-conversion harness |
+| flow/ | the stock OpenROAD flow of the sequencer: script, configuration, constraints |
 | layout/ | the klayout.db script that draws filtamp_core (`make layout` writes build/gds) |
 | benches/ | ngspice testbenches and the d_cosim harness of the sequencer |
-| py/filtamp/ | reading, trim search and the conversion runner |
+| py/filtamp/ | reading, trim search, the conversion runner, the model, trim and mismatch benches, the records |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | unit tests, the sequencer testbench, planted faults |
 | mk/ | make rules of the sequencer and the layout, and the crossings configuration |
-| doc/ | datasheet, design review, design notes, crossings, plots, sign-off table |
+| doc/ | datasheet, design review, design notes, crossings, records, plots, sign-off table |
 
 The tools are those of the machine image: ngspice 45 with d_cosim, Icarus
-Verilog 13, Yosys with read_slang, KLayout, Python 3 with pytest, and the
-IHP SG13G2 PDK under `$PDK_ROOT`.
+Verilog 13, Yosys with read_slang, KLayout, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 PDK
+under `$PDK_ROOT`.
 `.ci/run` checks for them and installs pytest.
