@@ -1222,4 +1222,13 @@ typ lies within 0.3 % of the five-level curve. The chain bench holds three
 cores, whose devices draw their own mismatch, so the charge at the supply
 and near V_low of one sample come from two different cores. The counts of
 both rows share that charge, so it mostly cancels in the ratio, but the
-sample is not one die in every respect.
+sample is not one die in every respect. In one sample of eight (sample 8,
+``signoff sim signoff/filtamp.toml mismatch --corner typ``) the chain
+bench's core drew 0.8 % less charge near V_low than the rail bench's, so
+the rail capacitance beside the array came out at -0.010 pF and the model
+refused its parameter file. The model now takes a slightly negative
+capacitance beside the pin or the array, down to -1 pF, and stops only
+where the whole counted rail is not positive. The counts then follow the
+rail core's own drop per cycle near V_low, and that sample reads -46.8 fF
+at 2.0 pF and +46.8 fF at 5.0 pF (model run by hand on its parameter
+file).

@@ -110,9 +110,12 @@ The findings and their cover are listed below.
      - A model with a per-edge charge alone misses by tens of counts at
        125 C.
      - minor
-     - The model integrates charge, leakage and V_low droop over the whole
-       period.
-     - Not built yet. The model rows are pending.
+     - The model integrates the charge per cycle, rail leakage included,
+       over the whole 590 ns period at five rail levels from the charge
+       bench, with V_low's droop and the decision level from the rail
+       bench (design notes, sections 3.1 and 3.2). Before the five levels
+       it read 10 counts low at fast.
+     - Row ``model_agreement`` at every corner (model bench).
    * - S1
      - A 0.5 pF pad on ``dp`` adds to the external count and, through the
        trim, to the internal one. At 5 pF, 1.32 V and -40 C with k = 31 a
@@ -253,15 +256,18 @@ corners and crossings. The findings and their cover are listed below.
        die is not trimmed to code 4 (design notes, section 1.20).
      - Rows ``conversion_time``, ``conversion_time_cold_high``,
        ``conversion_time_cold_high_code4`` (stretch) and
-       ``conversion_time_trimmed``.
+       ``conversion_time_trimmed``. ``make trim`` warns when the next code
+       lies within 6 counts of the best, and row ``trim_code`` compares the
+       model's code with the transistors' at typ.
    * - C8
      - The common rail constant of 0.20 pF was off.
      - minor
      - C_c is fitted on the extracted core: 0.11 pF, first on the
        accuracy bench's counts and then again on external counts at 2.5,
        2.75, 4.25 and 4.5 pF, which no row judges (datasheet, section
-       4.2).
-     - Row ``error_after_trim``.
+       4.2). The rail bench reads the rail's own capacitance from its drop
+       per cycle, 0.10 pF beside the pin at typ, which the model uses.
+     - Row ``error_after_trim``; the rail bench in the model bench.
    * - C9
      - The leakage deck did not converge at slow and had a 0.5 pF pad.
      - minor
@@ -318,7 +324,8 @@ findings and their cover are listed below.
      - A 0.3 pF MIM twin on ``ci``. Code 3 balances 3.5 pF exactly at typ
        (83 and 83 counts) with code 4 ten counts away, in a hand run of the
        accuracy bench at typ, 1.32 V on the first chain and arbiter.
-     - Row ``trim_separation`` (6 counts or more at typ).
+     - Rows ``trim_separation`` (6 counts or more at typ) and ``trim_code``
+       (the model's code against the transistors' at typ).
    * - P3
      - The capture's master reopened on the strobe's fall.
      - serious

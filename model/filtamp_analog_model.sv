@@ -39,6 +39,9 @@ module filtamp_analog_model (
   real q_level [LEVELS];  // charge per cycle, rail leakage over the period included
   real v_level [LEVELS];  // at these rail levels, falling from the supply
   real dbl_ratio;       // double range charge over single range charge
+  // The rail capacitances beside the pin and the array can come out a little
+  // negative in a mismatch sample, whose charge per cycle is read on other
+  // cores than its rail drop, so only the whole rail must be positive.
   real c_common_ext;    // rail capacitance of the external count beside the pin
   real c_common_int;    // rail capacitance of the internal count beside the array
   real c_int_base;      // array at code 0, pad twin included
@@ -107,7 +110,7 @@ module filtamp_analog_model (
     load(params_file);
 
     missing = (dbl_ratio <= 0)
-            + (c_common_ext < 0) + (c_common_int < 0) + (c_int_base <= 0)
+            + (c_common_ext < -1e-12) + (c_common_int < -1e-12) + (c_int_base <= 0)
             + (c_group[0] <= 0) + (c_group[1] <= 0) + (c_group[2] <= 0) + (c_group[3] <= 0)
             + (offset == 1e9) + (sag_c == 1e9) + (droop < 0) + (tau_filter <= 0)
             + (delay < 0) + (rleak < 0);
@@ -203,6 +206,7 @@ module filtamp_analog_model (
       v_rail = v_int;
     end
 
+    if (c_rail <= 0) $fatal(1, "the counted rail has %g F", c_rail);
     won     = v_rail > decision(v_low, c_rail);
     q_cycle = charge(v_rail) * (dbl ? dbl_ratio : 1.0);
     if (sel_ext && rleak > 0) q_cycle = q_cycle + v_rail * PERIOD / rleak;

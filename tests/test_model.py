@@ -156,6 +156,19 @@ def test_model_refuses_a_garbled_parameter_file(image, tmp_path):
         model.convert(image, tmp_path / "missing.params", 4.5, 3, 1.2)
 
 
+def test_model_takes_a_rail_a_little_under_its_parts(image, tmp_path):
+    # 0.1 pF less beside the array leaves 3.4 pF at code 3, 2.94 mV of drop a
+    # cycle, so 153 races are won
+    path = tmp_path / "negative.params"
+    path.write_text((CASES / "constant_charge.params").read_text().replace(
+        "c_common_int = 0.5e-12", "c_common_int = -0.1e-12"))
+    assert model.convert(image, path, 4.5, 3, 1.2, cpad_pf=0.0)[:2] == (225, 153)
+    path.write_text((CASES / "constant_charge.params").read_text().replace(
+        "c_common_ext = 0.5e-12", "c_common_ext = -0.9e-12"))
+    with pytest.raises(RuntimeError):
+        model.convert(image, path, 0.5, 3, 1.2, cpad_pf=0.0)
+
+
 def test_production_trim_finds_the_balance(image):
     # 3.5 pF with 0.3 pF of pad against code 3 (3.5 pF) with 0.3 pF beside it
     # balances with the pad twin as the only difference
