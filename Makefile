@@ -55,8 +55,10 @@ trim:
 # ---------------------------------------------------------------------------
 # Model parameters of each process corner at the trim point (27 C, 1.2 V)
 # and at both supply ends of its temperature, from the model bench's block
-# benches alone. Each record is kept in doc/records with the command that
-# made it, failures too.
+# benches alone. Such a run prints no figure, so signoff reports the model
+# row as not measured and exits 1; the target is judged by the parameter
+# files written instead. Each record is kept in doc/records with the
+# command that made it, failures too.
 MODEL_CORNERS := build/model-corners
 MODEL_CORNER_RUNS := typ:vdd=1.08,1.2,1.32 slow:vdd=1.08,1.32 fast:vdd=1.08,1.32 \
                      slow-trim:temp=27:vdd=1.2 fast-trim:temp=27:vdd=1.2
@@ -73,7 +75,11 @@ model-corners: seq-vvp build/extracted/filtamp_core.spice
 	done; wait; status=0; \
 	for run in $(MODEL_CORNER_RUNS); do \
 	  name=$${run%%:*}; cat $(MODEL_CORNERS)/$$name.txt; \
-	  test "$$(cat $(MODEL_CORNERS)/$$name.status)" = 0 || status=1; \
+	  points=1; for setting in $$(echo $${run#*:} | tr ':' ' '); do \
+	    points=$$((points * $$(echo $${setting#*=} | tr ',' '\n' | wc -l))); \
+	  done; \
+	  written=$$(ls $(MODEL_CORNERS)/$$name/spec/model/*/model.params 2>/dev/null | wc -l); \
+	  test "$$written" = "$$points" || { echo "error: $$name wrote $$written of $$points parameter files" >&2; status=1; }; \
 	done; exit $$status
 
 linearity pin-leakage:

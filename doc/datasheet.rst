@@ -206,6 +206,38 @@ reference rail sags during each race more than the sense rail does, and it
 holds the arbiter's offset. The rail bench reads it directly, with a real
 capacitor on the counted pin.
 
+6. Linearity
+============
+
+The model reads the whole range after the production trim, from 2.0 to
+5.0 pF in 50 fF steps, at every corner and both supply ends, each process
+trimmed at 27 C and 1.2 V (``make linearity``, kept with its command in
+``doc/records/linearity.txt`` and ``linearity.csv``). The error after trim
+lies between -52.3 fF (fast, 1.08 V) and +65.9 fF (typ, 1.08 V), within
+the specification's 250 fF and its 125 fF stretch, and the longest
+conversion is 207.1 us (slow, -40 C, 1.32 V, 5.0 pF, code 2). The error
+steps by one count as the capacitance rises, so it follows a sawtooth whose
+period is set by k.
+
+.. image:: plots/error.png
+
+.. image:: plots/time.png
+
+7. Pin leakage
+==============
+
+Leakage from ``dp`` to ground drains the sensor between launches in the
+external count alone, so the reading falls. The model reads 2.0, 3.5 and
+5.0 pF with a resistor from the pin to ground, after a trim without it
+(``make pin-leakage``, ``doc/records/pin-leakage.txt``). At typ and at fast
+every error stays within 250 fF down to 1 GOhm (-150.8 fF at 5.0 pF,
+fast), and 500 MOhm gives -265.3 fF (typ) and -288.3 fF (fast) at 5.0 pF.
+The resistance from the pin to ground must therefore be 1 GOhm or more
+(about 1.2 nA at 1.2 V) for the 250 fF accuracy. Only the model was run here, and the leakage of the
+macro's own pin gates is inside its parameters.
+
+.. image:: plots/leakage.png
+
 8. Double range
 ===============
 
