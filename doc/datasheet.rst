@@ -256,3 +256,54 @@ at the slow and fast Liberty corners with a 5 % derate, and reports the
 figures in section 10. The current is an estimate from OpenSTA's power
 report at the typical corner, with 0.2 transitions a cycle on each register
 output.
+
+10. Results
+===========
+
+The table below gives each row of the specification and the project's own
+rows with the least and greatest figure over the corners, the typical
+figure and the source. Every figure comes from one clean-clone run of
+``.ci/run`` on commit 96d3ed5 (its sign-off tables are kept in
+``doc/results``). "Extracted" means the macro with the extracted drawn
+core and the V_low filter, C_int array and level shifter as schematics.
+
+===============================  ================  =================  =========  =========
+Row                              Limit             Least to greatest  Typical    Source
+===============================  ================  =================  =========  =========
+function, reading of 5.0 pF      4 to 6 pF         4.520 to 5.470 pF  4.935 pF   extracted
+counts_per_250ff                 4 or more         5 to 8 counts      6 counts   extracted
+error_after_trim, both supplies  within 250 fF     -40.7 to +43.6 fF             extracted
+mismatch_error_2p0, 3 sigma      within 250 fF     -56.9 to +60.4 fF             model
+mismatch_error_5p0, 3 sigma      within 250 fF     -85.7 to +65.7 fF             model
+conversion_time, 5.0 pF, code 4  220 us or less    169.5 to 207.3 us             extracted
+cold_start                       1 count or less   0 to 1 count                  extracted
+supply_current, 5.0 pF           0.25 uA or less                      0.2387 uA  extracted
+standby_current                  500 nA or less    0.64 to 86.9 nA               extracted
+model_agreement                  2 counts or less  1 to 2 counts      1 count    model
+trim_code                        0                 0                  0          model
+logic_bench, logic_reset         0                 0                  0          RTL
+flow_setup_slack                 0 ns or more      469.8 ns                      routed
+flow_hold_slack                  0 ns or more      0.101 ns                      routed
+flow_violations                  0                 0                             routed
+logic_current (reported)                                              5.62 uA    routed
+core_counts_per_250ff            4 or more         5 to 8 counts                 extracted
+===============================  ================  =================  =========  =========
+
+The project's own rows
+(capture setup and hold, arbiter decisions, leakage, k, trim separation,
+offset and array mismatch, the conversion at the cold, high-supply end)
+are in ``doc/results``, each with its worst corner. The 220 us stretch at
+code 4 on every process at -40 C and 1.32 V is missed at slow (227.36 us),
+where the trim picks code 2 and the conversion takes 207.89 us.
+
+The drawn core is shown below (``doc/plots/plot_layout.py``), and the
+external count against capacitance, model and transistors, after it
+(``doc/plots/plot_records.py`` from ``doc/records/model_points.csv``).
+
+.. image:: plots/layout.png
+
+.. image:: plots/counts.png
+
+Noise of the clocked circuit is not quoted. No ``.noise`` estimate was
+run.
+

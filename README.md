@@ -24,27 +24,32 @@ clock. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-f00a0cc, whose sign-off tables and values are kept, as `make results` writes
+96d3ed5, whose sign-off tables and values are kept, as `make results` writes
 them, in [doc/results/filtamp.md](doc/results/filtamp.md) and
 [doc/results/filtamp_core.md](doc/results/filtamp_core.md), with the values
 beside them. Every macro and core figure comes from the extracted drawn
 core, with the V_low filter, the C_int array and the level shifter as
-schematics. No figure comes from the model, which is not built yet. The
+schematics. The model rows come from the real-number model, whose
+parameters the block benches of that run wrote at each corner. The
 reading uses C_c 0.11 pF.
 
-That run was green. It took 123.0 minutes (7378 s wall, 852.5 CPU-minutes)
-on 8 cores, four times the 30-minute aim. signoff/filtamp_core.toml ended
-SIGNOFF PASS and signoff/filtamp.toml ended SIGNOFF OPEN: every row with a
-bench met, at every corner, and every open row is on the list of open
-items. All 30 offset samples ran, and the four planted faults (three of the
-macro, one of the layout) were caught. The CPU time of one run of each
-bench, read from the process table every 15 s during that run (so under a
-load of up to 20 runs on the 8 cores), was at most: a cold-start run (two
-conversions) 1409 s, one accuracy conversion 967 s, a sensitivity run
-1018 s, a top run 972 s, a core run 557 s, a standby run 146 s, a chain run
-129 s, an arbiter run 97 s, an offset sample 37 s, a leakage run 4 s. The
-`make convert` of that run read 96 and 95 counts (3.537 pF) in 566 s of
-CPU, against an aim of 100 s.
+That run was green. It took 195.4 minutes (11721 s wall, 1344.8
+CPU-minutes) on 8 cores, six and a half times the 30-minute aim.
+signoff/filtamp_core.toml and signoff/filtamp.toml both ended SIGNOFF PASS:
+31 of 31 spec items of the macro passed, and the five planted faults (four
+of the macro, one of the layout) were caught. The items still open are
+the project's own, in [signoff/pending](signoff/pending). The `make
+convert` of that run read 96 and 95 counts (3.537 pF) in 613 s of CPU,
+against an aim of 100 s. The process table was read every 15 s only over
+the last 25 minutes of that run, which held these runs at most: a
+sensitivity run 1026 s, a top run 1039 s (slow, -40 C, 1.32 V), a trim
+bench conversion at typ 574 s and a chain run 125 s. The other benches'
+CPU time was not read in that run. Their decks are unchanged since the
+clean-clone run of f00a0cc, where they took at most: a cold-start run (two
+conversions) 1409 s, one accuracy conversion 967 s, a core run 557 s, a
+standby run 146 s, an arbiter run 97 s, an offset sample 37 s and a
+leakage run 4 s. A rail bench run of the model took 76 s of CPU at typ on
+an idle machine.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -53,6 +58,8 @@ CPU, against an aim of 100 s.
 | counts_per_250ff | 4 or more | 5 counts | slow, 2.0 pF | met |
 | counts_per_250ff_supply (project) | 4 or more | 5 counts | 1.08 V | met |
 | error_after_trim | within 250 fF | -40.7 to +43.6 fF | typ 1.08 V 3.5 pF, slow 1.08 V 3.5 pF | met, stretch 125 fF met too |
+| mismatch_error_2p0, 3 sigma over 30 samples | within 250 fF | -56.9 to +60.4 fF | typ, model | met |
+| mismatch_error_5p0, 3 sigma over 30 samples | within 250 fF | -85.7 to +65.7 fF | typ, model | met |
 | conversion_time, 5.0 pF, code 4 | 220 us or less | 207.3 us | fast | met |
 | conversion_time_cold_high (project), trimmed code, -40 C, 1.32 V | 220 us or less | 207.89 us (code 2) | slow | met |
 | conversion_time_cold_high_code4 (project, stretch) | 220 us or less | 227.36 us | slow | missed, gates nothing |
@@ -60,6 +67,12 @@ CPU, against an aim of 100 s.
 | cold_start | 1 count or less | 1 count | fast, 2.0 pF | met |
 | supply_current | 0.25 uA or less | 0.2387 uA | typ | met |
 | standby_current | 500 nA or less | 86.9 nA | fast, 125 C | met, stretch 100 nA met too |
+| model_agreement, model against transistors at 2.0, 3.5 and 5.0 pF | 2 counts or less | 2 counts | fast (1 at typ and slow) | met |
+| trim_code, model's trim code against the transistors' | 0 | 0 (code 3 both) | typ | met |
+| logic_bench, logic_reset, sequence_checks | 0 | 0 | | met |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | 469.8 ns, 0.101 ns | slow and fast Liberty, 5 % derate | met |
+| flow_violations | 0 | 0 | routed | met |
+| logic_current (reported) | none | 5.62 uA | typ Liberty, estimate | reported |
 | rail_leakage (project) | 5 nA or less | 3.94 nA | fast, code 0, rail at 1.32 V | met |
 | one_count_leakage (project) | 0.1 nA or less | 0.077 nA | typ, code 15 | met |
 | capture_margin (project) | 1 ns or more | 288.4 ns | slow | met |
@@ -69,15 +82,18 @@ CPU, against an aim of 100 s.
 | trim_separation (project) | 6 counts or more | 10 counts | typ | met |
 | offset_sigma (project) | 15 mV or less | 11.69 mV over 30 samples | typ | met |
 | cint_group_mismatch (project) | within 20 fF, 3 sigma | -7.20 fF | typ | met |
-| sequence_checks, logic_reset | 0 | 0 | | met |
 | core_counts_per_250ff (filtamp_core) | 4 or more | 5 counts | slow, 2.0 pF | met; DRC, LVS and pex pass, area 5545 um2 |
-| model, mismatch, trim_code, logic_bench and flow rows | | not built | | open |
+
+By the model, after the trim of each process, the error over 2 to 5 pF in
+50 fF steps lies within -52.3 to +65.9 fF at every corner and both supply
+ends, and a pin leakage resistor of 1 GOhm or more keeps every error
+within 250 fF (datasheet, sections 6 and 7; doc/records).
 
 The trim picks code 3 at typ, 4 at fast and 2 at slow, with 10 counts of
 separation at typ. The external count against the sensor
-capacitance in [doc/plots/counts.png](doc/plots/counts.png), drawn by
-`doc/plots/plot_counts.py`, is still that of the schematic core of commit
-6bcdb12. The drawn core is in [doc/plots/layout.png](doc/plots/layout.png),
+capacitance, model and transistors, is in
+[doc/plots/counts.png](doc/plots/counts.png), drawn by
+`doc/plots/plot_records.py` from the model bench of that run. The drawn core is in [doc/plots/layout.png](doc/plots/layout.png),
 drawn by `doc/plots/plot_layout.py`. The crossings in
 [doc/crossings.rst](doc/crossings.rst) come from one run of `make
 crossings` on the extracted core (commit 46eb429); one row misses there,
