@@ -87,6 +87,30 @@ linearity pin-leakage:
 	@{ echo "$$ make $@"; $(PYTHON) -m filtamp.records $@ --params $(MODEL_CORNERS) --out doc/records/$@.csv; } \
 	  > doc/records/$@.txt 2>&1; status=$$?; cat doc/records/$@.txt; exit $$status
 
+# The 5.0 pF conversion at -40 C and 1.32 V at code 4, the highest code the
+# trim picks at any corner, on every process (design review C7). A slow die
+# is not trimmed to code 4, so no row gates it; the conversion at the code
+# the trim picks is the row conversion_time_cold_high. The three runs take
+# about 25 CPU-minutes each, so the record is kept outside CI, in
+# doc/records with the command that made it, failures too.
+COLD_HIGH_CODE4 := build/cold-high-code4
+.PHONY: cold-high-code4
+
+cold-high-code4: seq-vvp build/extracted/filtamp_core.spice
+	@rm -rf $(COLD_HIGH_CODE4); mkdir -p $(COLD_HIGH_CODE4) doc/records
+	@for corner in typ slow fast; do \
+	  { $(SIGNOFF) sim signoff/filtamp.toml top --corner $$corner --at temp=-40 --at vdd=1.32 \
+	      --out $(COLD_HIGH_CODE4)/$$corner > $(COLD_HIGH_CODE4)/$$corner.txt 2>&1; \
+	    echo $$? > $(COLD_HIGH_CODE4)/$$corner.status; } & \
+	done; wait; status=0; \
+	{ echo "$$ make $@"; \
+	  for corner in typ slow fast; do \
+	    echo "== $(SIGNOFF) sim signoff/filtamp.toml top --corner $$corner --at temp=-40 --at vdd=1.32"; \
+	    cat $(COLD_HIGH_CODE4)/$$corner.txt; \
+	  done; } > doc/records/$@.txt; \
+	for corner in typ slow fast; do test "$$(cat $(COLD_HIGH_CODE4)/$$corner.status)" = 0 || status=1; done; \
+	cat doc/records/$@.txt; exit $$status
+
 # unit tests, both Yosys readers, then sign-off of every configuration
 # (the sequencer testbench is the logic bench of signoff/filtamp.toml)
 test: unit seq-read signoff pending
@@ -96,13 +120,27 @@ unit:
 
 # Both configurations run at once, since the core's own runs fit in the
 # idle cores of the macro's last benches. Each log is printed whole at the
-# end, and a failed run fails the target.
+# end, and a failed run fails the target. The macro's benches hold a slot
+# while they wait for a deck that another of its runs is running
+# (py/filtamp/conversion.py), so its sign-off takes two slots more than
+# the machine has cores. A line every ten minutes says that it is still
+# running and how many run folders it has written.
+MACRO_JOBS = $$(( $$(nproc) + 2 ))
 signoff: seq-vvp layout
-	@mkdir -p build/logs; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; rm -f build/logs/ended; runs=; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  name=$$(basename $$config .toml); \
-	  { $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
-	done; wait; status=0; \
+	  name=$$(basename $$config .toml); jobs=; \
+	  if [ "$$name" = filtamp ]; then jobs="-j $(MACRO_JOBS)"; fi; \
+	  { $(SIGNOFF) run $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	  runs="$$runs $$!"; \
+	done; \
+	{ ticks=0; while [ ! -e build/logs/ended ]; do \
+	    sleep 10; ticks=$$((ticks + 1)); \
+	    if [ $$((ticks % 60)) = 0 ]; then \
+	      echo "== $$(date -u +%H:%M) sign-off running, $$(ls -d build/signoff/*/spec/*/* 2>/dev/null | wc -l) run folders so far"; \
+	    fi; \
+	  done; } & ticker=$$!; \
+	wait $$runs; touch build/logs/ended; wait $$ticker; status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \

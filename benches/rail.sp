@@ -77,11 +77,16 @@ Xwindow xcore.launch_b avdd xcore.out_s xcore.vs xcore.out_r xcore.vr xcore.xarb
 * Launch n rises at tclk + (n - 1) period. The rail is read 5 ns ahead of
 * each launch, once the previous race and its leakage have passed.
 
+* The run stops once the first race is lost, at 0.6 V on lost (0.8 of V_low,
+* above the half of V_low where the race is read), since no figure reads
+* past that race.
 .control
+stop when v(lost) > 0.6
 run
 
 let t_last = time[length(time) - 1]
-if t_last lt 21.9e-6
+let lost_last = v(lost)[length(time) - 1]
+if (t_last lt 21.9e-6) * (lost_last le 0.6)
   echo "error: the run ended early"
   quit 1
 end

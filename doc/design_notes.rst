@@ -1159,6 +1159,94 @@ counts. It took 12.2 minutes longer than the run of 20db715, which had
 stopped one reading early; how much of that the window's extra steps cost
 was not measured apart.
 
+2.23 CPU time of the sign-off
+-----------------------------
+
+The clean-clone run of ``.ci/run`` on commit 96d3ed5 took 195.4 minutes on
+8 cores (1344.8 CPU-minutes), longer than the two hours a CI job may take.
+
+**Where a conversion's time goes.** A copy of that run's folder for the
+accuracy bench's 3.5 pF reading at typ and 1.08 V, run alone, took 449 s of
+CPU for 133.6 us: 74 561 accepted and 19 948 rejected time points, 3.2
+Newton iterations a point, 402 s of it in loading the devices. ``perf``
+on a 20 us run of the same deck put 57 % of the samples in PSP103's
+evaluation and 16 % more in the maths library that it calls. A 60 us run
+with the windows' nodes saved held about 290 points in each count cycle:
+85 in the 10 ns after the rising clock edge and 90 after the falling one,
+at median steps of 55 to 66 ps, 120 of them inside the race windows, and
+about 57 at the 10 ns cap between the edges. The power-up and the first
+12 us took about 7 500 points, a tenth of the conversion.
+
+Settings tried on that deck, each run alone except where noted:
+
+==============================================  ==========  ==============  ===========
+Setting                                         CPU         Accepted points Counts
+==============================================  ==========  ==============  ===========
+as committed (reltol 1e-4, xtrtol 7, 10 ns)     449 s       74 561          76 and 76
+KLU solver                                      431 s       74 561          76 and 76
+steps up to 20 ns outside the windows           421 s       68 564          76 and 76
+reltol 2e-4                                     359 s       61 296          76 and 76
+reltol 3e-4                                     271 s       50 278          76 and 76
+xtrtol 14                                       over 550 s  not read        stopped by hand
+no breakpoints ahead of the clock edges         -6 %        -9 %            40 us run only
+==============================================  ==========  ==============  ===========
+
+reltol 3e-4 was then run on seven more decks of that sign-off run, side
+by side. The counts moved by one or two: the fast 1.08 V, 5.0 pF reading
+from 106 and 78 to 108 and 79, the fast model-bench conversions from 71
+and 104 to 72 and 104 (2.0 pF) and from 160 and 104 to 160 and 105
+(5.0 pF), the slow 1.32 V, 5.0 pF reading from 165 and 113 to 164 and
+113, and the slow 1.08 V, 3.5 pF reading from 82 and 77 to 82 and 78. The
+slow top run, the slow cold-start run at 5.0 pF and the slow sensitivity
+run at 3.5 pF read as before. With reltol 5e-5 the fast 1.08 V, 5.0 pF
+reading gave 107 and 78. A count thus moves by one with the tolerance
+either way from 1e-4, while model_agreement (2 counts at fast) and
+cold_start (1 count at fast) stand at their limits, so no tolerance or
+step setting is loosened: a looser one would move those rows by as much
+as they have left.
+
+Eight copies of a 40 us run side by side took 70 to 78 s of CPU each,
+against 72 s alone, and sixteen copies 78 to 84 s, so the machine runs
+eight simulations at full speed and loses about a tenth when it is
+oversubscribed twice.
+
+**Fewer runs.** The time therefore goes into how many conversions the
+sign-off runs, and each is now run once:
+
+- A deck that several benches of one sign-off run is run once
+  (``py/filtamp/conversion.py``). Its key is a digest of the deck as
+  ngspice reads it (includes read in, title, comments and a header's
+  supply and temperature that the deck sets again left out) and of the
+  sequencer image. The first run takes a lock on the key and keeps its log
+  in ``OUT/shared-runs``, which signoff empties with its output folder, and
+  a later run waits on the lock and reads that log, leaving a note of where
+  it ran. The trim of each corner serves the accuracy runs at both supply
+  ends, the trim bench and the model bench, and the trim bench's block
+  benches are the model bench's at typ.
+- The model bench compares the model with the transistors at the code that
+  the trim picks on the corner's transistors, so that at slow and fast its
+  three conversions are the accuracy bench's readings at the corner's own
+  supply. On the parameter files and readings of the run of 96d3ed5, the
+  model at those codes (2 at slow, 4 at fast) differs from the transistors
+  by 1 count at slow and 2 at fast, as it did at code 3.
+- The rail bench stops once its first race is lost, which no figure reads
+  past. Both rail runs of mismatch sample 5 from that run gave the same
+  figures to the last digit, in 36 s of CPU each, against runs to 22 us.
+- The project row counts_per_250ff_supply is the mean external count per
+  250 fF between the accuracy bench's 2.0 and 5.0 pF readings at each
+  supply end, in place of eight more sensitivity runs (on that run's
+  readings 4.83 at fast, 1.08 V, the lowest, and 7.25 to 7.67 at
+  1.32 V); counts_per_250ff holds the count difference itself at each
+  corner.
+- The stretch row at code 4 on every process at -40 C and 1.32 V, which
+  gates nothing, is the record ``make cold-high-code4``.
+- The command benches of one sign-off hold at most as many ngspice runs at
+  once as the machine has cores (a lock on one of ``OUT/shared-runs/cores/N``
+  a run), where the accuracy and model benches had started up to four and
+  nine runs each beside the other slots' runs. The macro's sign-off takes
+  two slots more than the cores, since its runs hold a slot while they wait
+  for a shared deck.
+
 3. Model
 ========
 

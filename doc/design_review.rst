@@ -128,8 +128,8 @@ The findings and their cover are listed below.
        29.8 counts/pF or less at every corner.
      - ``top`` bench at every corner with the pad; row
        ``conversion_time_cold_high`` at 1.32 V and -40 C at the code the
-       trim picks at each corner, and the stretch row at code 4 on every
-       process corner; row ``chain_k``.
+       trim picks at each corner, and the record ``make cold-high-code4``
+       at code 4 on every process corner; row ``chain_k``.
    * - S2
      - The macro rows run on the schematic with estimated wiring, so a
        drawn core with more switched capacitance (C_sw of 23 fF instead of
@@ -252,10 +252,12 @@ corners and crossings. The findings and their cover are listed below.
        code, at 27 C and the corner's temperature. At 1.32 V it also
        converts 5.0 pF at -40 C at that code (slow is at -40 C already),
        which the row ``conversion_time_cold_high`` judges. The same end at
-       code 4 on every process is printed by a stretch row, since a slow
-       die is not trimmed to code 4 (design notes, section 1.20).
+       code 4 on every process is the record ``make cold-high-code4``
+       (it was a stretch row until the sign-off had to fit a CI job,
+       design notes, section 2.23), since a slow die is not trimmed to
+       code 4 (design notes, section 1.20).
      - Rows ``conversion_time``, ``conversion_time_cold_high``,
-       ``conversion_time_cold_high_code4`` (stretch) and
+       the record ``make cold-high-code4`` and
        ``conversion_time_trimmed``. ``make trim`` warns when the next code
        lies within 6 counts of the best, and row ``trim_code`` compares the
        model's code with the transistors' at typ.

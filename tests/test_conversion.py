@@ -103,3 +103,141 @@ def test_inline_refuses_a_loop(tmp_path):
     (tmp_path / "loop.sp").write_text(".include loop.sp\n")
     with pytest.raises(ValueError):
         conversion.inline(tmp_path / "loop.sp")
+
+
+# ---------------------------------------------------------------------------
+# Decks shared between the runs of one sign-off
+# ---------------------------------------------------------------------------
+def shared_deck(tmp_path, name, header_vdd, temp=27, vdd=1.2, title="Filtamp trim conversion", cells="R1 a 0 1k"):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "header.spice").write_text(f"* typ vdd={header_vdd}\n.temp 27\n.param vdd={header_vdd}\n.param vlow=0.75\n")
+    (folder / "cells.spice").write_text(f"* cells of {name}\n{cells}\n")
+    return conversion.deck(folder / "header.spice", folder / "cells.spice", 3.5, 3, temp, vdd, 0.3, title)
+
+
+@pytest.fixture
+def image(tmp_path):
+    path = tmp_path / "seq.vvp"
+    path.write_text("image one\n")
+    return path
+
+
+def test_key_ignores_what_ngspice_does_not_read(tmp_path, image):
+    # the header's supply is set again by the deck, and titles and comments differ
+    low = shared_deck(tmp_path, "low", 1.08)
+    high = shared_deck(tmp_path, "high", 1.32, title="Filtamp model bench conversion")
+    assert conversion.deck_key(low, image) == conversion.deck_key(high, image)
+
+
+@pytest.mark.parametrize("change", [
+    {"vdd": 1.08}, {"vdd": 1.32}, {"temp": -40}, {"temp": 125}, {"cells": "R1 a 0 2k"},
+])
+def test_key_follows_what_ngspice_reads(tmp_path, image, change):
+    base = conversion.deck_key(shared_deck(tmp_path, "base", 1.2), image)
+    other = conversion.deck_key(shared_deck(tmp_path, "other", 1.2, **change), image)
+    assert base != other
+
+
+def test_key_follows_the_sequencer_image(tmp_path, image):
+    text = shared_deck(tmp_path, "one", 1.2)
+    before = conversion.deck_key(text, image)
+    image.write_text("image two\n")
+    assert conversion.deck_key(text, image) != before
+
+
+def test_key_refuses_a_missing_include(tmp_path, image):
+    text = shared_deck(tmp_path, "one", 1.2)
+    (tmp_path / "one" / "cells.spice").unlink()
+    with pytest.raises(ValueError):
+        conversion.deck_key(text, image)
+
+
+def test_store_lies_beside_the_spec_folder(tmp_path):
+    run_dir = tmp_path / "out" / "spec" / "accuracy" / "typ_vdd_1.08"
+    assert conversion.store_folder({"SIGNOFF_DIR": str(run_dir)}) == tmp_path / "out" / "shared-runs"
+    assert conversion.store_folder({}) is None
+    assert conversion.store_folder({"SIGNOFF_DIR": str(tmp_path / "out" / "accuracy")}) is None
+
+
+def fake_runs(monkeypatch, fail=False):
+    calls = []
+
+    def run_alone(folder, text, name="conversion", figures=None, progress=None, image=None):
+        calls.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if fail:
+            raise conversion.Stopped("count ext", "doAnalyses: TRAN:  Timestep too small", folder / f"{name}.log")
+        (folder / f"{name}.log").write_text(GOOD.replace("1.310000e+02", f"{130 + len(calls)}"))
+        return conversion.parse_log((folder / f"{name}.log").read_text())
+
+    monkeypatch.setattr(conversion, "run_alone", run_alone)
+    return calls
+
+
+def test_same_deck_runs_once(tmp_path, image, monkeypatch):
+    calls = fake_runs(monkeypatch)
+    store = tmp_path / "shared-runs"
+    first = conversion.run(tmp_path / "a" / "trim_code3", shared_deck(tmp_path, "low", 1.08), image=image, store=store)
+    second = conversion.run(tmp_path / "b" / "trim_code3", shared_deck(tmp_path, "high", 1.32), image=image,
+                            store=store)
+    assert len(calls) == 1
+    assert first == second and first.count_ext == 131
+    assert (tmp_path / "b" / "trim_code3" / "conversion.log").read_text() == \
+        (tmp_path / "a" / "trim_code3" / "conversion.log").read_text()
+    assert str(tmp_path / "a" / "trim_code3") in (tmp_path / "b" / "trim_code3" / "shared.txt").read_text()
+
+
+def test_other_deck_runs_again(tmp_path, image, monkeypatch):
+    calls = fake_runs(monkeypatch)
+    store = tmp_path / "shared-runs"
+    conversion.run(tmp_path / "a", shared_deck(tmp_path, "typ", 1.2), image=image, store=store)
+    other = conversion.run(tmp_path / "b", shared_deck(tmp_path, "cold", 1.2, temp=-40), image=image, store=store)
+    assert len(calls) == 2 and other.count_ext == 132
+
+
+def test_failed_run_leaves_nothing_to_share(tmp_path, image, monkeypatch):
+    calls = fake_runs(monkeypatch, fail=True)
+    store = tmp_path / "shared-runs"
+    text = shared_deck(tmp_path, "typ", 1.2)
+    for name in ("a", "b"):
+        with pytest.raises(conversion.Stopped):
+            conversion.run(tmp_path / name, text, image=image, store=store)
+    assert len(calls) == 2
+
+
+def test_core_tokens_hold_runs_to_the_cores(tmp_path):
+    import threading
+    import time
+    order = []
+    release = threading.Event()
+
+    def first():
+        with conversion.core_token(tmp_path, cores=1) as token:
+            order.append(("first", token))
+            release.wait(5)
+        order.append(("first done", token))
+
+    thread = threading.Thread(target=first)
+    thread.start()
+    while not order:
+        time.sleep(0.01)
+    second = threading.Thread(target=lambda: order.append(("second", conversion.core_token(tmp_path, cores=1).__enter__())))
+    second.start()
+    time.sleep(0.3)
+    assert [step for step, _ in order] == ["first"]
+    release.set()
+    thread.join(5)
+    second.join(5)
+    assert [step for step, _ in order] == ["first", "first done", "second"]
+
+
+def test_core_tokens_take_each_core(tmp_path):
+    with conversion.core_token(tmp_path, cores=2) as one:
+        with conversion.core_token(tmp_path, cores=2) as two:
+            assert {one, two} == {0, 1}
+
+
+def test_no_tokens_outside_signoff():
+    with conversion.core_token(None) as token:
+        assert token is None

@@ -129,3 +129,25 @@ def test_separation_needs_the_code():
     with pytest.raises(ValueError):
         trim.separation(5, [(3, 90, 88)])
     assert trim.separation(3, [(3, 90, 88)]) is None
+
+
+def test_counts_per_250ff_known_answer():
+    # 58 counts over 3 pF is 4.833 counts per 250 fF
+    assert reading.counts_per_250ff(2.0, 48, 5.0, 106) == pytest.approx(58 / 12)
+    assert reading.counts_per_250ff(2.0, 48, 2.5, 58) == pytest.approx(5.0)
+
+
+def test_counts_per_250ff_falling_count_is_negative():
+    assert reading.counts_per_250ff(2.0, 106, 5.0, 48) == pytest.approx(-58 / 12)
+
+
+@pytest.mark.parametrize("low, high", [(5.0, 2.0), (3.5, 3.5), (-1.0, 2.0)])
+def test_counts_per_250ff_needs_rising_capacitance(low, high):
+    with pytest.raises(ValueError):
+        reading.counts_per_250ff(low, 48, high, 106)
+
+
+@pytest.mark.parametrize("n_low, n_high", [(None, 106), (48, "106"), (-1, 106), (48.5, 106)])
+def test_counts_per_250ff_needs_counts(n_low, n_high):
+    with pytest.raises(ValueError):
+        reading.counts_per_250ff(2.0, n_low, 5.0, n_high)

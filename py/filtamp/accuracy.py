@@ -66,6 +66,10 @@ def main():
         cold = pool.submit(cold_high_conversion) if cold_high_run else None
         results = list(pool.map(read_conversion, POINTS_PF))
         cold_result = cold.result() if cold else None
+    # mean external count per 250 fF over the range, at this supply end
+    low, high = min(POINTS_PF), max(POINTS_PF)
+    by_cext = dict(zip(POINTS_PF, results))
+    slope = reading.counts_per_250ff(low, by_cext[low].count_ext, high, by_cext[high].count_ext)
     for cext, result in zip(POINTS_PF, results):
         value = reading.reading_pf(result.count_ext, result.count_int, code, offset, common)
         error = (value - cext) * 1000
@@ -75,6 +79,7 @@ def main():
             print(f"conversion_us = {result.conversion_us:.2f}", flush=True)
             if cold_high and not cold_result:
                 cold_result = result
+    print(f"counts_per_250ff = {slope:.3f}", flush=True)
     if cold_result:
         print(f"cold, high supply, 5.0 pF at code {code}: N_ext {cold_result.count_ext}, "
               f"N_int {cold_result.count_int}")

@@ -6,9 +6,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import blocks, conversion, design, model
+from . import blocks, conversion, design, model, reading, trim
 
 POINTS_PF = (2.0, 3.5, 5.0)
+# code of the block benches' internal count
 CODE = 3
 
 CHAIN_FIGURES = ("q_start_fc", "q_stop_fc", "q_dbl_fc", "v_start", "v_stop", "delay_ns")
@@ -77,13 +78,28 @@ def main():
         print(f"parameters written to {folder / 'model.params'}")
         return 0
 
-    # transistor conversions start beside the block benches
-    def transistor(cext):
-        text = conversion.deck(header, netlist, cext, CODE, temp, vdd, design.PAD_PF, "Filtamp model bench conversion")
+    # The points are converted at the code that the production trim picks on
+    # this corner's transistors, as a trimmed die reads them. The trim and the
+    # conversions at the corner's own supply are the decks of the accuracy
+    # bench, so a sign-off runs each of them once (conversion.run).
+    def transistor_trim(code):
+        text = conversion.deck(header, netlist, reading.REFERENCE_PF, code, design.TRIM_TEMP, design.TRIM_VDD,
+                               design.PAD_PF, "Filtamp trim conversion")
+        result = conversion.run(folder / f"trim_code{code}", text)
+        print(f"transistors, trim code {code}: N_ext {result.count_ext}, N_int {result.count_int}", flush=True)
+        return result.count_ext, result.count_int
+
+    def transistor(cext, code):
+        text = conversion.deck(header, netlist, cext, code, temp, vdd, design.PAD_PF, "Filtamp model bench conversion")
         return conversion.run(folder / f"transistor_{cext:.1f}p", text)
 
-    with ThreadPoolExecutor(max_workers=len(POINTS_PF)) as pool:
-        conversions = [pool.submit(transistor, cext) for cext in POINTS_PF]
+    def transistors():
+        code, _, _ = trim.search(transistor_trim)
+        with ThreadPoolExecutor(max_workers=len(POINTS_PF)) as pool:
+            return code, dict(zip(POINTS_PF, pool.map(lambda cext: transistor(cext, code), POINTS_PF)))
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        conversions = pool.submit(transistors)
         values = block_parameters(header, netlist, folder, vlow)
         params = folder / "model.params"
         model.write_parameters(params, values, f"corner {corner}, {vdd} V, {temp} C")
@@ -91,15 +107,15 @@ def main():
         for name in model.NAMES:
             print(f"{name:<13}= {values[name]:.6e}")
         image = model.build(folder / "model")
-        modelled = {cext: model.convert(image, params, cext, CODE, vdd, vlow, design.PAD_PF) for cext in POINTS_PF}
-        measured = dict(zip(POINTS_PF, (job.result() for job in conversions)))
+        code, measured = conversions.result()
+        modelled = {cext: model.convert(image, params, cext, code, vdd, vlow, design.PAD_PF) for cext in POINTS_PF}
 
     pairs = []
     for cext in POINTS_PF:
         n_ext, n_int, _, _ = modelled[cext]
         result = measured[cext]
         pairs.append((n_ext, n_int, result.count_ext, result.count_int))
-        print(f"{cext:.1f} pF, code {CODE}: model N_ext {n_ext}, N_int {n_int}; "
+        print(f"{cext:.1f} pF, code {code}: model N_ext {n_ext}, N_int {n_int}; "
               f"transistors N_ext {result.count_ext}, N_int {result.count_int}; "
               f"difference {worst_difference(pairs[-1:])}")
     worst = worst_difference(pairs)

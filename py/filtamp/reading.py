@@ -71,3 +71,11 @@ def untrimmed_pf(n_ext, n_int, code):
     if n_int == 0:
         raise ValueError("N_int is 0, so there is no reading")
     return code_pf(code) * n_ext / n_int
+
+
+def counts_per_250ff(low_pf, n_low, high_pf, n_high):
+    """Mean external count per 250 fF between two capacitances and their counts."""
+    n_low, n_high = _count("N_ext at the lower capacitance", n_low), _count("N_ext at the higher capacitance", n_high)
+    if not 0 <= low_pf < high_pf:
+        raise ValueError(f"the capacitances must rise, not {low_pf} pF then {high_pf} pF")
+    return (n_high - n_low) * 0.25 / (high_pf - low_pf)
