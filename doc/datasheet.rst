@@ -263,8 +263,11 @@ output.
 The table below gives each row of the specification and the project's own
 rows with the least and greatest figure over the corners, the typical
 figure and the source. Every figure comes from one clean-clone run of
-``.ci/run`` on commit 96d3ed5 (its sign-off tables are kept in
-``doc/results``). "Extracted" means the macro with the extracted drawn
+``.ci/run`` on commit 5914c29 (its sign-off tables are kept in
+``doc/results``), and each is the same as in the run of 96d3ed5 before
+it, whose decks were the same. The model is compared with the
+transistors at the code that the trim picks on each corner's
+transistors (2 at slow, 3 at typ, 4 at fast). "Extracted" means the macro with the extracted drawn
 core and the V_low filter, C_int array and level shifter as schematics.
 
 ===============================  ================  =================  =========  =========
@@ -291,12 +294,19 @@ core_counts_per_250ff            4 or more         5 to 8 counts                
 
 The project's own rows
 (capture setup and hold, arbiter decisions, leakage, k, trim separation,
-offset and array mismatch, the conversion at the cold, high-supply end)
-are in ``doc/results``, each with its worst corner. The conversion at
+offset and array mismatch, the conversion at the cold, high-supply end,
+and the mean external count per 250 fF from 2.0 to 5.0 pF at both supply
+ends, 4.83 at its lowest, at fast and 1.08 V) are in ``doc/results``, each
+with its worst corner. The conversion at
 code 4 on every process at -40 C and 1.32 V, which no row gates, is kept
-outside the sign-off as the record ``make cold-high-code4``; in the
-clean-clone run of 96d3ed5, where it was a stretch row, it took 227.36 us
-at slow, where the trim picks code 2 and the conversion takes 207.89 us.
+outside the sign-off as the record ``make cold-high-code4``
+(``doc/records/cold-high-code4.txt``, run on the tree of 5914c29): 213.79 us
+at typ, 227.36 us at slow and 200.22 us at fast, as in the clean-clone run
+of 96d3ed5, where it was a stretch row. Slow misses 220 us there, but the
+trim picks code 2 at slow, where the conversion takes 207.89 us. The record
+also holds the rows that ``signoff sim`` prints for the top bench at that
+point, where they do not apply; supply_current there (0.258 to 0.263 uA)
+is outside the typical conditions at which the specification sets it.
 
 The drawn core is shown below (``doc/plots/plot_layout.py``), and the
 external count against capacitance, model and transistors, after it

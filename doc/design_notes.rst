@@ -1247,6 +1247,18 @@ sign-off runs, and each is now run once:
   two slots more than the cores, since its runs hold a slot while they wait
   for a shared deck.
 
+The clean-clone run of ``.ci/run`` on commit 5914c29, with these changes,
+was green in 92.0 minutes (699.2 CPU-minutes), with every figure of both
+configurations as in the run of 96d3ed5. In its sign-off 167 decks were
+kept for sharing; the trim bench ran no ngspice of its own, the model bench
+at slow and fast took its two trim conversions and its three readings from
+the accuracy bench, and model_agreement read 1 count at slow and typ and 2
+at fast, as before. The process table, read every 15 s through that run,
+gave 674 CPU-minutes of ngspice, 211 of them in the accuracy bench's 26
+conversions and 128 in the nine cold-start runs (a run shorter than 15 s
+can be missed there). The 30-minute aim stays
+missed (``cpu_time`` in signoff/pending).
+
 3. Model
 ========
 
