@@ -264,8 +264,8 @@ The table below gives each row of the specification and the project's own
 rows with the least and greatest figure over the corners, the typical
 figure and the source. Every figure comes from one clean-clone run of
 ``.ci/run`` on commit 5914c29 (its sign-off tables are kept in
-``doc/results``), and each is the same as in the run of 96d3ed5 before
-it, whose decks were the same. The model is compared with the
+``doc/results``), and each row that the run of 96d3ed5 before it also
+held read the same figures there, whose decks were the same. The model is compared with the
 transistors at the code that the trim picks on each corner's
 transistors (2 at slow, 3 at typ, 4 at fast). "Extracted" means the macro with the extracted drawn
 core and the V_low filter, C_int array and level shifter as schematics.

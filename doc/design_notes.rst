@@ -1248,8 +1248,8 @@ sign-off runs, and each is now run once:
   for a shared deck.
 
 The clean-clone run of ``.ci/run`` on commit 5914c29, with these changes,
-was green in 92.0 minutes (699.2 CPU-minutes), with every figure of both
-configurations as in the run of 96d3ed5. In its sign-off 167 decks were
+was green in 92.0 minutes (699.2 CPU-minutes). Every row that both runs
+hold read the same figures as in the run of 96d3ed5. In its sign-off 167 decks were
 kept for sharing; the trim bench ran no ngspice of its own, the model bench
 at slow and fast took its two trim conversions and its three readings from
 the accuracy bench, and model_agreement read 1 count at slow and typ and 2

@@ -39,8 +39,10 @@ before the benches shared their decks (design notes, section 2.23), and
 three times the 30-minute aim. signoff/filtamp_core.toml and
 signoff/filtamp.toml both ended SIGNOFF PASS: 31 of 31 spec items of the
 macro passed, and the five planted faults (four of the macro, one of the
-layout) were caught. Every figure is the same as in the run of 96d3ed5,
-since the decks are the same. The items still open are the project's own,
+layout) were caught. Every row that both runs hold read the same figures
+as in the run of 96d3ed5, whose decks were the same; the project row
+counts_per_250ff_supply is now read from the accuracy bench, and the
+stretch row at code 4 is a record. The items still open are the project's own,
 in [signoff/pending](signoff/pending). The `make convert` of that run read
 96 and 95 counts (3.537 pF) in 520 s of CPU, against an aim of 100 s.
 
