@@ -1220,7 +1220,8 @@ sign-off runs, and each is now run once:
   sequencer image. The first run takes a lock on the key and keeps its log
   in ``OUT/shared-runs``, which signoff empties with its output folder, and
   a later run waits on the lock and reads that log, leaving a note of where
-  it ran. The trim of each corner serves the accuracy runs at both supply
+  it ran. A deck that ngspice stops is kept as failed, and a later run of it
+  fails with the same error rather than running it again. The trim of each corner serves the accuracy runs at both supply
   ends, the trim bench and the model bench, and the trim bench's block
   benches are the model bench's at typ.
 - The model bench compares the model with the transistors at the code that

@@ -196,14 +196,16 @@ def test_other_deck_runs_again(tmp_path, image, monkeypatch):
     assert len(calls) == 2 and other.count_ext == 132
 
 
-def test_failed_run_leaves_nothing_to_share(tmp_path, image, monkeypatch):
+def test_failed_run_is_never_run_again(tmp_path, image, monkeypatch):
     calls = fake_runs(monkeypatch, fail=True)
     store = tmp_path / "shared-runs"
     text = shared_deck(tmp_path, "typ", 1.2)
-    for name in ("a", "b"):
-        with pytest.raises(conversion.Stopped):
-            conversion.run(tmp_path / name, text, image=image, store=store)
-    assert len(calls) == 2
+    with pytest.raises(conversion.Stopped):
+        conversion.run(tmp_path / "a", text, image=image, store=store)
+    with pytest.raises(RuntimeError, match="failed before.*Timestep too small"):
+        conversion.run(tmp_path / "b", text, image=image, store=store)
+    assert len(calls) == 1
+    assert not (tmp_path / "b").exists()
 
 
 def test_core_tokens_hold_runs_to_the_cores(tmp_path):

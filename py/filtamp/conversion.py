@@ -281,8 +281,9 @@ def run(folder, text, name="conversion", figures=None, progress=None, image=None
     """Run one deck in its own folder, or read the log of the same deck run earlier in this sign-off.
 
     store is the shared folder, by default that of the sign-off run (None
-    outside signoff). A run that fails leaves nothing to share, so a later
-    run of the same deck runs it again.
+    outside signoff). A run that ngspice stops, or whose log can't be read,
+    is kept as failed, and a later run of the same deck fails with its error
+    and is never run again.
     """
     folder = Path(folder)
     store = store_folder() if store is None else Path(store)
@@ -293,7 +294,9 @@ def run(folder, text, name="conversion", figures=None, progress=None, image=None
     entry.mkdir(parents=True, exist_ok=True)
     with open(entry / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        kept, source = entry / "run.log", entry / "source"
+        kept, source, failed = entry / "run.log", entry / "source", entry / "failed"
+        if failed.is_file():
+            raise RuntimeError(f"the same deck failed before in this sign-off: {failed.read_text().strip()}")
         if kept.is_file() and source.is_file():
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{name}.sp").write_text(text)
@@ -302,8 +305,12 @@ def run(folder, text, name="conversion", figures=None, progress=None, image=None
                                                f"its log is {name}.log here.\n")
             log = kept.read_text()
             return parse_figures(log, figures) if figures else parse_log(log)
-        with core_token(store):
-            result = run_alone(folder, text, name, figures, progress, image)
+        try:
+            with core_token(store):
+                result = run_alone(folder, text, name, figures, progress, image)
+        except (RuntimeError, ValueError, OSError) as error:
+            failed.write_text(f"{folder.resolve()}: {error}\n")
+            raise
         shutil.copyfile(folder / f"{name}.log", entry / "run.tmp")
         os.replace(entry / "run.tmp", kept)
         source.write_text(f"{folder.resolve()}\n")
